@@ -1,0 +1,26 @@
+* Reset figures, shared by reset_fast and reset_slow. Before this the deck has run the ramp.
+* held: rst_n stayed below half the rail from 0.7 V until the rail reached the release point
+* (0.92 V, code 0). confirmations: compare phases that ended after the power-on reset cleared
+* and the rail passed the release point, and before rst_n rose.
+meas tran rail_07 when v(vdd)=0.7 rise=1
+meas tran rail_release when v(vdd)=0.92 rise=1
+meas tran por_cleared when v(xdut.por_n)=v(half) rise=1
+meas tran reset_released when v(rst_n)=v(half) rise=1
+meas tran por_release_v find v(vdd) at=por_cleared
+let gap = v(rst_n) - v(half)
+let stamp = time
+let during = (stamp ge rail_07) * (stamp le rail_release)
+let held_violations = mean((gap gt 0) * during) * length(gap)
+let held = held_violations eq 0
+
+let window_start = por_cleared
+if rail_release > por_cleared
+  let window_start = rail_release
+end
+let compare_high = v(xdut.cmp) gt v(half)
+let n = length(compare_high)
+let ends = compare_high[0,n-2] gt compare_high[1,n-1]
+let end_stamp = time[1,n-1]
+let inside = (end_stamp ge window_start) * (end_stamp le reset_released - 1n)
+let confirmations = mean(ends * inside) * (n - 1)
+print held confirmations por_release_v

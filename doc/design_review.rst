@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and the table below keeps each finding with
+its failing case, its fix and the test or run that covers it. Findings R1 to R10 come from the
+first review of the plan. S1 to S3 come from a second reading of the plan and the specification,
+in which nothing was simulated. Each S case was then checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain RC power-on reset lags a 1 ms ramp by millivolts, so it never asserts and
+       ``rst_n`` can be high at 0.7 V.
+     - serious
+     - The POR senses the rail through a diode drop, so it releases at a rail level between
+       0.6 and 0.8 V on both ramps. A trip before the first release clears the count.
+     - ``reset_held_*``, ``reset_confirm_*`` (gate-level logic, outputs read as analog nodes,
+       POR release level printed), ``por_block``
+   * - R2
+     - After slow to fast at slow_hot, code 0, the first 19 ns auto-zero leaves about 40 mV on
+       the top plate, and with the rail inside the hysteresis band ``flag`` rises.
+     - serious
+     - After each enable of the fast header the logic holds auto-zero for four clock cycles and
+       counts none of their decisions.
+     - ``startup_az`` (fast mode after an enable), the mode change inside the band in
+       ``function``
+   * - R3
+     - At slow_cold and 0.9 V a CMOS starved inverter and a mid-rail transmission gate have no
+       headroom, so code 0 lands about 60 mV high and hysteresis collapses.
+     - serious
+     - Pseudo-NMOS stages with 1 um NMOS inputs under the mode-selected header, a long NMOS
+       auto-zero switch, and a VREF gate that works on its PMOS near the low end.
+     - ``comparator_block`` at 0.88 V, ``thr_*_c0``, ``hyst_*`` and ``startup_az`` at
+       slow_cold
+   * - R4
+     - A ramped threshold search needs 2,560 slow bursts a run and cannot fit in CI.
+     - serious
+     - Bisection by the circuit's own decisions from a bench-side controller, nine taps a run,
+       only the blocks that the rows need.
+     - ``thr_fast``, ``thr_slow``, CPU times in the README
+   * - R5
+     - The only configuration is of kind models, so no DRC, LVS or extraction would check the
+       drawn core.
+     - serious
+     - Each drawn block gets its layout key and a configuration of kind analog.
+     - pending, with the layout of the comparator, attenuator and switches
+   * - R6
+     - At ff, triode headers and 20 flip-flops take the fast-mode current to 100 to 108 uA.
+     - minor
+     - Long saturated headers on long-channel stages, logic budgeted at 20 uA.
+     - ``current_fast`` at every process corner
+   * - R7
+     - A POR that discharges through a diode re-arms only near 0.3 V, so a dip to 0.5 V for a
+       few microseconds gives no reset.
+     - minor
+     - The POR asserts again by level.
+     - dip to 0.5 V for 5 us in ``function``, ``por_block``
+   * - R8
+     - Charge injection of a 2 um by 1 um auto-zero switch is about 40 mV of rail before any
+       cancellation.
+     - serious
+     - A half-size dummy and a slow turn-off edge, with C_sum raised to 1 pF if needed.
+     - ``thr_*`` at fast_cold. The model's injection term is pending with the model.
+   * - R9
+     - The flag path at a 0.85 V rail is never simulated, because d_cosim logic works at any
+       rail and the Liberty stops at 1.08 V.
+     - serious
+     - The droop, reset and current benches use the synthesised gate netlist at transistor
+       level.
+     - ``droop_fast`` and ``droop_slow`` at slow_cold, code 0
+   * - R10
+     - A POR capacitor left at VDD minus a PMOS threshold keeps the Schmitt's input device
+       conducting for as long as the rail is up.
+     - serious
+     - After release the Schmitt's output shifts the sensing level by the hysteresis only, and no
+       device idles at its threshold.
+     - ``current_slow`` at every process corner, ``idd_por_ua`` of ``por_block``
+   * - S1
+     - Once released, a POR whose feedback pulls the sensing capacitor to the rail reads high
+       at any rail, so a sag to 0.4 V for 20 us gives no reset.
+     - serious
+     - The diode drop stays in the sensing path after release, and the feedback moves the level
+       by the hysteresis only.
+     - dip to 0.4 V for 20 us in ``function``, ``dip04_asserts`` of ``por_block``
+   * - S2
+     - With the tap stepped by ``trip``, one noisy conversion at 0.895 V on a 0.910 V rail
+       steps the tap to 0.92 V, and the next clean conversion trips too, so ``flag`` rises after
+       one low conversion. The reverse releases ``rst_n`` after one comparison above the release
+       point.
+     - serious
+     - The tap follows the confirmed state: segment i goes to VSS when i is at most
+       ``thr + flag``. Threshold benches set the tap of the state under test.
+     - one-conversion spike inside the band in ``function``
+   * - S3
+     - At auto-zero stage 3 sits at its own trip point near 0.3 V, and an ordinary latch input
+       on a low rail reads that as clear, so unresolved conversions on a rising rail can
+       release ``rst_n``.
+     - serious
+     - The latch input is a pseudo-NMOS stage that switches below stage 3's auto-zero level.
+     - ``unresolved_trip`` of ``comparator_block``

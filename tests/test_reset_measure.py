@@ -1,0 +1,65 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None):
+    """A 10 us ramp to 1.2 V (0.92 V at 7.667 us), compare phases ending every 40 ns."""
+    glitch = ""
+    if reset_glitch_us is not None:
+        start = reset_glitch_us
+        glitch = f"{start}u 0 {start + 0.001}u 1.2 {start + 0.05}u 1.2 {start + 0.051}u 0 "
+    deck = tmp_path / "reset.sp"
+    deck.write_text("\n".join([
+        "reset figures with stand-in waveforms",
+        "vsup vdd 0 pwl(0 0 10u 1.2)",
+        "bhalf half 0 v = v(vdd) / 2",
+        f"vrst rst_n 0 pwl(0 0 {glitch}{reset_rises_us}u 0 {reset_rises_us + 0.001}u 1.2)",
+        ".subckt stand_in",
+        f"vpor por_n 0 pwl(0 0 {por_clears_us}u 0 {por_clears_us + 0.001}u 1.2)",
+        "vcmp cmp 0 pulse(0 1.2 0 100p 100p 19.9n 40n)",
+        ".ends",
+        "xdut stand_in",
+        ".control",
+        "tran 1n 11u",
+        (ROOT / "benches/reset_measure.inc").read_text(),
+        ".endc",
+        ".end",
+    ]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, result.stdout + result.stderr
+
+
+
+@pytest.mark.parametrize("por_clears_us, expected", [(6.0, 2), (7.71, 1)])
+def test_confirmations_count_from_the_later_event(tmp_path, por_clears_us, expected):
+    figures, _ = run_measure(tmp_path, por_clears_us, 7.75)
+    assert figures["confirmations"] == expected
+    assert figures["held"] == 1
+
+
+def test_por_release_level(tmp_path):
+    figures, _ = run_measure(tmp_path, 6.0, 7.75)
+    assert figures["por_release_v"] == pytest.approx(0.72, abs=0.002)
+
+
+def test_reset_glitch_above_0p7_volt_is_not_held(tmp_path):
+    figures, _ = run_measure(tmp_path, 6.0, 7.75, reset_glitch_us=6.5)
+    assert figures["held"] == 0
+
+
+def test_reset_that_never_rises_fails(tmp_path):
+    figures, log = run_measure(tmp_path, 6.0, 20.0)
+    assert "confirmations" not in figures
+    assert "rror" in log or "failed" in log

@@ -1,0 +1,68 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip"):
+    deck = tmp_path / "search.sp"
+    search = (ROOT / "benches/threshold_search.inc").read_text()
+    search = search.replace("find v(trip)", f"find v({read_node})")
+    deck.write_text("\n".join([
+        "threshold search with stand-in blocks",
+        ".param vref=0.6",
+        f".param offset_a={offset_a} offset_b={offset_b} offset_c={offset_c}",
+        f".include {ROOT}/tests/cases/stand_in_cells.sp",
+        "vaz az_src 0 pulse(1.4 0 20n 100p 100p 19.9n 40n)",
+        "vcmp cmp_src 0 pulse(0 1.4 20n 100p 100p 19.9n 40n)",
+        "vst strobe_src 0 pulse(1.4 0 20n 100p 100p 19.9n 40n)",
+        "vhf hdr_fast_src 0 dc 0",
+        "vhs hdr_slow_src 0 dc 1.4",
+        ".csparam t_read = 3n",
+        ".csparam t_stop = 4n",
+        ".csparam t_step = 1n",
+        search,
+        ".end",
+    ]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures, result.stdout + result.stderr
+
+
+def offset_mv(tap, a, b, c):
+    return 1000 * (a + b * tap + c * tap * tap)
+
+
+@pytest.mark.parametrize("a, b, c", [(0.0033, -0.0021, 0.0004), (-0.0071, 0.0016, -0.0001)])
+def test_known_thresholds(tmp_path, a, b, c):
+    figures, _ = run_search(tmp_path, a, b, c)
+    for code in range(8):
+        assert figures[f"err_c{code}_mv"][0] == pytest.approx(offset_mv(code, a, b, c), abs=0.3)
+    hysteresis = [20 + offset_mv(code + 1, a, b, c) - offset_mv(code, a, b, c) for code in range(8)]
+    assert figures["hyst_mv"] == pytest.approx(hysteresis, abs=0.4)
+
+
+def test_offset_beyond_the_first_window_widens_the_search(tmp_path):
+    figures, _ = run_search(tmp_path, 0.09, 0, 0)
+    assert figures["err_c0_mv"][0] == pytest.approx(90, abs=0.3)
+    assert figures["err_c7_mv"][0] == pytest.approx(90, abs=0.3)
+
+
+def test_step_between_taps_widens_the_search(tmp_path):
+    figures, _ = run_search(tmp_path, 0.0, 0.0, 0.0009)
+    assert figures["err_c7_mv"][0] == pytest.approx(0.9 * 49, abs=0.3)
+
+
+def test_missing_decision_node_fails(tmp_path):
+    figures, log = run_search(tmp_path, 0.0, 0.0, 0.0, read_node="no_such_node")
+    assert "rror" in log
+    assert all(abs(value) > 50 for value in figures.get("err_c0_mv", [99]))
