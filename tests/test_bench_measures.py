@@ -1,0 +1,124 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def control_block(bench):
+    text = (ROOT / "benches" / bench).read_text()
+    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def run(tmp_path, bench, stand_in):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join([f"{bench} with stand-in waveforms", *stand_in,
+                               control_block(bench), ".end"]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, result.stdout + result.stderr
+
+
+def flag_pulses(*starts_us):
+    points = "0 1 3u 1 3.001u 0"
+    for start in starts_us:
+        points += f" {start}u 0 {start + 0.001}u 1 {start + 0.04}u 1 {start + 0.041}u 0"
+    return f"vflag flag 0 pwl({points})"
+
+
+RIPPLE_RAIL = ["vdd vdd 0 1.0", "bhalf half 0 v = v(vdd) / 2", "vrst rst_n 0 pwl(0 0 3u 0 3.001u 1)"]
+
+
+def test_ripple_counts_each_flag_assertion(tmp_path):
+    figures, _ = run(tmp_path, "ripple.sp", RIPPLE_RAIL + [flag_pulses(7, 9.5, 11)])
+    assert figures["false_flags"] == 3
+
+
+def test_ripple_counts_nothing_before_the_window(tmp_path):
+    figures, _ = run(tmp_path, "ripple.sp", RIPPLE_RAIL + [flag_pulses(4)])
+    assert figures["false_flags"] == 0
+
+
+def test_ripple_flag_stuck_high_counts(tmp_path):
+    stuck = "vflag flag 0 dc 1"
+    figures, _ = run(tmp_path, "ripple.sp", RIPPLE_RAIL + [stuck])
+    assert figures["false_flags"] >= 1
+
+
+def test_ripple_missing_flag_fails(tmp_path):
+    figures, log = run(tmp_path, "ripple.sp", RIPPLE_RAIL)
+    assert "false_flags" not in figures
+    assert "rror" in log
+
+
+DROOP_RAIL = ["vrst rst_n 0 pwl(0 0 3u 0 3.001u 1.08)"]
+
+
+@pytest.mark.parametrize("rise_us, latency_ns", [(5.95, 112), (6.038, 200)])
+def test_droop_latency_from_the_droop(tmp_path, rise_us, latency_ns):
+    flag = f"vflag flag 0 pwl(0 1 3u 1 3.001u 0 {rise_us}u 0 {rise_us + 0.001}u 0.85)"
+    figures, _ = run(tmp_path, "droop_fast.sp", DROOP_RAIL + [flag])
+    assert figures["latency_ns"] == pytest.approx(latency_ns + 0.5, abs=0.6)
+
+
+def test_droop_flag_high_before_fails_the_row(tmp_path):
+    flag = "vflag flag 0 pwl(0 1 5.9u 1 5.901u 0 6.0u 0 6.001u 0.85)"
+    figures, _ = run(tmp_path, "droop_fast.sp", DROOP_RAIL + [flag])
+    assert figures["latency_ns"] > 1000
+
+
+def test_droop_never_flagged_fails(tmp_path):
+    flag = "vflag flag 0 pwl(0 1 3u 1 3.001u 0)"
+    figures, log = run(tmp_path, "droop_fast.sp", DROOP_RAIL + [flag])
+    assert "latency_ns" not in figures or figures["latency_ns"] > 1000
+    assert "rror" in log or "failed" in log
+
+
+@pytest.mark.parametrize("load_ohm, current_ua", [(24000, 50), (12000, 100)])
+def test_current_is_drawn_current_in_microamps(tmp_path, load_ohm, current_ua):
+    stand_in = ["vsup sup 0 1.2", f"rload sup 0 {load_ohm}", "vrst rst_n 0 1.2"]
+    figures, _ = run(tmp_path, "current_fast.sp", stand_in)
+    assert figures["idd_ua"] == pytest.approx(current_ua, rel=0.01)
+
+
+def test_current_before_release_fails_the_row(tmp_path):
+    stand_in = ["vsup sup 0 1.2", "rload sup 0 24000", "vrst rst_n 0 0"]
+    figures, _ = run(tmp_path, "current_fast.sp", stand_in)
+    assert figures["idd_ua"] > 1000
+
+
+def function_stand_in(flag, reset):
+    rail = (ROOT / "benches/function.sp").read_text()
+    rail = rail[rail.index("vsup sup 0"):rail.index("* 25 MHz")].replace("vsup sup 0", "vsup vdd 0")
+    return [rail, "vflag flag 0 pwl(" + flag + ")", "vrst rst_n 0 pwl(" + reset + ")",
+            ".subckt monitor hdr_slow_n", "vhdr hdr_slow_n 0 pwl(0 1.2 7u 1.2 7.001u 0 8u 0 8.001u 1.2)",
+            ".ends", "xdut hdr_slow_n monitor"]
+
+
+GOOD_FLAG = "0 1 2u 1 2.001u 0 6.2u 0 6.201u 1 6.45u 1 6.451u 0"
+GOOD_RESET = ("0 0 2u 0 2.001u 1.2 41.7u 1.2 41.701u 0 63u 0 63.001u 1.2 "
+              "67.15u 1.2 67.151u 0 73.5u 0 73.501u 1.2")
+
+
+def test_function_counts_no_failure_on_a_correct_run(tmp_path):
+    figures, _ = run(tmp_path, "function.sp", function_stand_in(GOOD_FLAG, GOOD_RESET))
+    assert figures["failures"] == 0
+
+
+def test_function_counts_a_flag_stuck_high(tmp_path):
+    figures, _ = run(tmp_path, "function.sp", function_stand_in("0 1", GOOD_RESET))
+    assert figures["failures"] == 7
+
+
+def test_function_counts_a_reset_that_never_asserts_again(tmp_path):
+    reset = "0 0 2u 0 2.001u 1.2"
+    figures, _ = run(tmp_path, "function.sp", function_stand_in(GOOD_FLAG, reset))
+    assert figures["failures"] == 2
