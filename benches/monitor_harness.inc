@@ -21,4 +21,4 @@ xlrst rst_load rst_n bench_vdd 0 sg13g2_inv_1
 * half rail, for reading outputs as analog nodes
 bhalf half 0 v = v(vdd) / 2
 
-.option method=trap reltol=1e-3 rshunt=1e12 gmin=1e-11
+.option method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-15 rshunt=1e12 gmin=1e-11

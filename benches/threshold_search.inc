@@ -1,5 +1,7 @@
-* Threshold search shared by thr_fast and thr_slow. The deck defines the phase sources
-* (az_src, cmp_src, strobe_src, hdr_fast_src, hdr_slow_src) and the csparams t_read, t_stop and t_step.
+* Threshold search shared by thr_fast and thr_slow. The deck defines periodic phase sources
+* (az_src, cmp_src, strobe_src, hdr_fast_src, hdr_slow_src), one conversion a period, and the
+* csparams t_probe (the period), t_read (when the first conversion's decision is read, just after
+* its strobe) and t_step.
 
 * rail and reference
 vsup sup 0 dc 0.9
@@ -42,18 +44,25 @@ xcmp top cmp_out az hdr_fast_n hdr_slow_n vdd 0 comparator
 xlat cmp_out strobe por_n hdr_fast_n hdr_slow_n trip vdd 0 out_latch
 xload trip_load trip vdd 0 sg13g2_inv_1
 
-.option method=trap reltol=1e-3 rshunt=1e12 gmin=1e-11
+.option method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-15 rshunt=1e12 gmin=1e-11
 .save v(trip)
 
 .control
 set num_threads=1
 
+* One transient runs every probe. It pauses just after each strobe, the decision is read, and
+* the rail for the next probe is set while that probe auto-zeroes, so every auto-zero starts from
+* the compare before it, as in the circuit. The first conversion warms up and is not read.
 * Taps 0 to 8: tap k puts segments 1 to k on VSS, so its trip point is 0.90 + 0.02 k V.
-* Taps 0 to 7 are the falling thresholds of codes 0 to 7, and tap k + 1 is the release
-* point of code k. Each probe sets the rail before its first auto-zero, and the circuit's own
-* decision halves the window. Tap 0 searches +-32 mV in 8 probes, every later tap +-4 mV around
-* the last error in 5 probes (0.25 mV). A result on a window's edge moves the search to the
-* next wider window (+-32 mV, then +-128 mV in 10 probes).
+* Taps 0 to 7 are the falling thresholds of codes 0 to 7, and tap k + 1 is the release point of
+* code k. Tap 0 searches +-32 mV in 8 probes, every later tap +-4 mV around the last error in
+* 5 probes (0.25 mV). A result on a window's edge moves the search to the next wider window
+* (+-32 mV, then +-128 mV in 10 probes).
+alter vsup dc = 0.9
+let run_length = 300 * t_probe
+stop when time > $&t_read
+tran $&t_step $&run_length
+let next_probe = 1
 let found = vector(9)
 let tap = 0
 let offset = 0
@@ -95,16 +104,17 @@ while tap <= 8
     while probe < probes
       let rail = (low + high) / 2
       alter vsup dc = $&rail
-      tran $&t_step $&t_stop
-      meas tran decision find v(trip) at=$&t_read
-      set decided = $&decision
-      setplot const
-      destroy all
-      if $decided > rail / 2
+      let read_at = next_probe * t_probe + t_read
+      delete all
+      stop when time > $&read_at
+      resume
+      meas tran decision find v(trip) at=$&read_at
+      if decision > rail / 2
         let low = rail
       else
         let high = rail
       end
+      let next_probe = next_probe + 1
       let probe = probe + 1
     end
     let threshold = (low + high) / 2
