@@ -1,9 +1,8 @@
 * Bench around the whole monitor. The deck defines the rail source vsup (node sup), the clock
-* clk_src, the mode mode_src, the code levels thr2_src thr1_src thr0_src and the monitor xdut.
+* clk_src, the mode mode_src, the code levels thr2_src thr1_src thr0_src, the monitor xdut and
+* its own solver options.
 
 rsup sup vdd 1
-* decoupling of the tile's rail, which also keeps the rail node solvable
-cdecap vdd 0 100p
 vvref vref_src 0 {vref}
 rvref vref_src vref 5k
 
@@ -21,4 +20,3 @@ xlrst rst_load rst_n bench_vdd 0 sg13g2_inv_1
 * half rail, for reading outputs as analog nodes
 bhalf half 0 v = v(vdd) / 2
 
-.option method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-15 rshunt=1e12 gmin=1e-11

@@ -1,7 +1,7 @@
 * Threshold search shared by thr_fast and thr_slow. The deck defines periodic phase sources
 * (az_src, cmp_src, strobe_src, hdr_fast_src, hdr_slow_src), one conversion a period, and the
-* csparams t_probe (the period), t_read (when the first conversion's decision is read, just after
-* its strobe) and t_step.
+* csparams t_probe (two conversions), t_read (when the first probe's decision is read, just after
+* its second strobe) and t_step.
 
 * rail and reference
 vsup sup 0 dc 0.9
@@ -44,22 +44,23 @@ xcmp top cmp_out az hdr_fast_n hdr_slow_n vdd 0 comparator
 xlat cmp_out strobe por_n hdr_fast_n hdr_slow_n trip vdd 0 out_latch
 xload trip_load trip vdd 0 sg13g2_inv_1
 
-.option method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-15 rshunt=1e12 gmin=1e-11
+.option method=trap reltol=1e-3 trtol=20 rshunt=1e12 gmin=1e-11
 .save v(trip)
 
 .control
 set num_threads=1
 
-* One transient runs every probe. It pauses just after each strobe, the decision is read, and
-* the rail for the next probe is set while that probe auto-zeroes, so every auto-zero starts from
-* the compare before it, as in the circuit. The first conversion warms up and is not read.
+* One transient runs every probe. A probe is two conversions at one rail, and only the second is
+* read, so the auto-zero that it uses starts from a compare at the same rail, as in the circuit.
+* The run pauses just after each probe's second strobe, and the rail for the next probe is set
+* during the next auto-zero. The first probe warms up and is not read.
 * Taps 0 to 8: tap k puts segments 1 to k on VSS, so its trip point is 0.90 + 0.02 k V.
 * Taps 0 to 7 are the falling thresholds of codes 0 to 7, and tap k + 1 is the release point of
 * code k. Tap 0 searches +-32 mV in 8 probes, every later tap +-4 mV around the last error in
 * 5 probes (0.25 mV). A result on a window's edge moves the search to the next wider window
 * (+-32 mV, then +-128 mV in 10 probes).
 alter vsup dc = 0.9
-let run_length = 300 * t_probe
+let run_length = 250 * t_probe
 stop when time > $&t_read
 tran $&t_step $&run_length
 let next_probe = 1
