@@ -7,7 +7,7 @@
 vsup sup 0 dc 0.9
 rsup sup vdd 1
 * decoupling of the tile's rail, which also keeps the rail node solvable
-cdecap vdd 0 100p
+cdecap vdd 0 1n
 vvref vref_src 0 {vref}
 rvref vref_src vref 5k
 
@@ -44,7 +44,7 @@ xcmp top cmp_out az hdr_fast_n hdr_slow_n vdd 0 comparator
 xlat cmp_out strobe por_n hdr_fast_n hdr_slow_n trip vdd 0 out_latch
 xload trip_load trip vdd 0 sg13g2_inv_1
 
-.option method=trap reltol=1e-3 trtol=20 rshunt=1e12 gmin=1e-11
+.option method=trap reltol=1e-3 rshunt=1e12 gmin=1e-11
 .save v(trip)
 
 .control

@@ -1,11 +1,10 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from ngspice_run import run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def control_block(bench):
@@ -17,14 +16,8 @@ def run(tmp_path, bench, stand_in):
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join([f"{bench} with stand-in waveforms", *stand_in,
                                control_block(bench), ".end"]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, result.stdout + result.stderr
+    figures, log = run_deck(deck, timeout=120)
+    return {name: values[-1] for name, values in figures.items()}, log
 
 
 def flag_pulses(*starts_us):

@@ -1,11 +1,10 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from ngspice_run import run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None):
@@ -31,15 +30,8 @@ def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None):
         ".endc",
         ".end",
     ]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, result.stdout + result.stderr
-
+    figures, log = run_deck(deck, timeout=120)
+    return {name: values[-1] for name, values in figures.items()}, log
 
 
 @pytest.mark.parametrize("por_clears_us, expected", [(6.0, 2), (7.71, 1)])

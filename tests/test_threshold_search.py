@@ -1,11 +1,10 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from ngspice_run import run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip"):
@@ -28,14 +27,7 @@ def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip"):
         search,
         ".end",
     ]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures, result.stdout + result.stderr
+    return run_deck(deck)
 
 
 def offset_mv(tap, a, b, c):

@@ -9,7 +9,7 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 | attenuator | `spice/attenuator.sp` | 24 cap_cmim | exact values from Vth = 0.6·500 fF/C_A, area and edge terms of the kit's model, each segment its own instance |
 | switches | `spice/switches.sp` | about 160 MOS, 3 rppd, 3 cap_cmim | VREF transmission gates with half-size PMOS dummies, RC delays for the release and the break-before-make, the base and the fixed part driven from one split so they move together |
 | comparator | `spice/comparator.sp` | 3 pseudo-NMOS stages | stage 1 input 16/0.5 um, fast headers 1.3/4 um and 0.65/4 um, slow headers 0.4/8 um and 0.2/8 um, 2/1 um auto-zero switch with half-size dummies on both sides |
-| out_latch | `spice/out_latch.sp` | pseudo-NMOS input and a kit flip-flop | the input stage switches 55 to 100 mV below stage 3's auto-zero level, so an unresolved comparator reads as a trip |
+| out_latch | `spice/out_latch.sp` | pseudo-NMOS input and a kit flip-flop | the input stage switches 55 to 100 mV below stage 3's auto-zero level (comparator block bench, schematic, four corners), so an unresolved comparator reads as a trip |
 | por | `spice/por.sp` | NMOS diode level chain, rppd and cap_cmim delay, Schmitt | the diode drop stays in the sensing path after release, and the feedback only adds a second chain device |
 | burst_osc | `spice/burst_osc.sp` | five pseudo-NMOS stages | the comparator's slow header (0.2/8 um) and 1 um NMOS inputs, so its period tracks the comparator's slow speed |
 
@@ -17,7 +17,7 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 
 **The tap follows `flag`.** With the tap stepped by the latched decision, one low conversion inside the hysteresis band steps the tap, the next clean conversion trips too, and `flag` rises after a single low sample. The tap is therefore taken from the confirmed state: segment i goes to VSS when i is at most `thr + flag`. The output latch still holds the decision, and the logic's `flag` register steps the tap. The function bench holds a one-conversion spike inside the band that must not raise `flag`.
 
-**Strobe and auto-zero share an edge.** In fast mode `strobe` is the clock itself and auto-zero starts on the same rising edge. The comparator closes its auto-zero switches 1.1 to 3.7 ns after `az` rises, and the switches release the plates 0.7 to 2.9 ns after it, so the latch captures a stable output. On the falling edge the comparator releases its stages in the order 1, 2, 3, and the switches open VREF 1.25 ns (fast_cold) to 3.9 ns (slow_cold, 0.85 V) later.
+**Strobe and auto-zero share an edge.** In fast mode `strobe` is the clock itself and auto-zero starts on the same rising edge. The comparator closes its auto-zero switches 1.1 to 3.7 ns after `az` rises, and the switches reconnect VREF 0.7 to 2.9 ns after it, so the latch captures a stable output. On the falling edge the comparator releases its stages in the order 1, 2, 3, and the switches open VREF 1.25 ns (fast_cold) to 3.9 ns (slow_cold, 0.85 V) after `az` falls. These delays are from the comparator and array block benches and from a block run with the real comparator, all on the schematic.
 
 **Decisions are counted one clock late.** The logic samples `trip` on the clock edge after the strobe that latched it, in both modes. In fast mode the first trip after a droop is latched within one conversion and confirmed two edges later, which gives about 120 ns plus the output path. In slow mode a burst's decision is counted at the next 32.768 kHz edge, so detection takes three clock periods at most.
 
@@ -29,4 +29,10 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 
 ## Bench conventions
 
-Benches drive the rail through 1 Ohm with 100 pF of decoupling that stands for the tile's own, `vref` through 5 kOhm, and every logic input through a kit buffer. The drivers and the output loads stand for the tile's logic and run from a supply that follows the rail, so their current is not counted as the monitor's. Threshold benches drive the phases from the bench, with the slow-mode timing of a 200 ns oscillator period. The real oscillator is slower at the slow corners, so the bench's auto-zero and compare times are shorter than the circuit's there. The current and droop benches start their clock at 5.2 us, after the power-on reset has released at every corner, because clocking the gate-level logic through the ramp costs most of the run and tests nothing that those rows measure. The reset benches clock the logic from the start.
+Benches drive the rail through 1 Ohm, `vref` through 5 kOhm, and every logic input through a kit buffer. The drivers and the output loads stand for the tile's logic and run from a supply that follows the rail, so their current is not counted as the monitor's. The threshold and gate-level benches add 100 pF of rail decoupling, which stands for the tile's own and keeps the rail node solvable.
+
+Threshold benches drive the phases from the bench, with the slow-mode timing of a 200 ns oscillator period. The real oscillator is slower at the slow corners, so the bench's auto-zero and compare times are shorter than the circuit's there. A probe is two conversions at one rail, and the search runs as one transient that pauses after each probe.
+
+The current and droop benches start their clock at 5.2 us, after the power-on reset has released at every corner, because clocking the gate-level logic through the ramp costs most of the run and tests nothing that those rows measure. The reset benches clock the logic from the start.
+
+ngspice often stops these circuits with "timestep too small". Each deck therefore sets its own solver options, which are the ones that ran it through in the cases tried (see the note on solver aborts). No setting was found that avoids the stop in every run.
