@@ -23,7 +23,7 @@ vthr0 thr0_src 0 dc 1.4
 
 .include $ROOT/benches/monitor_harness.inc
 
-.option method=gear reltol=1e-3 rshunt=1e12
+.option method=trap reltol=1e-3 rshunt=1e12 gmin=1e-11
 
 xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 .save v(vdd) v(flag) v(rst_n) v(xdut.hdr_slow_n)
