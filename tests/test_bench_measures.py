@@ -96,9 +96,9 @@ def function_stand_in(flag, reset):
             ".ends", "xdut hdr_slow_n monitor"]
 
 
-GOOD_FLAG = "0 1 2u 1 2.001u 0 6.2u 0 6.201u 1 6.45u 1 6.451u 0"
-GOOD_RESET = ("0 0 2u 0 2.001u 1.2 41.7u 1.2 41.701u 0 63u 0 63.001u 1.2 "
-              "67.15u 1.2 67.151u 0 73.5u 0 73.501u 1.2")
+GOOD_FLAG = "0 1 5.5u 1 5.501u 0 6.5u 0 6.501u 1 6.75u 1 6.751u 0"
+GOOD_RESET = ("0 0 5.5u 0 5.501u 1.2 42.1u 1.2 42.101u 0 63u 0 63.001u 1.2 "
+              "67.95u 1.2 67.951u 0 74u 0 74.001u 1.2")
 
 
 def test_function_counts_no_failure_on_a_correct_run(tmp_path):
@@ -112,6 +112,6 @@ def test_function_counts_a_flag_stuck_high(tmp_path):
 
 
 def test_function_counts_a_reset_that_never_asserts_again(tmp_path):
-    reset = "0 0 2u 0 2.001u 1.2"
+    reset = "0 0 5.5u 0 5.501u 1.2"
     figures, _ = run(tmp_path, "function.sp", function_stand_in(GOOD_FLAG, reset))
     assert figures["failures"] == 2
