@@ -2,14 +2,14 @@ Whole monitor on transistors, code 3 (falling 0.96 V, release 0.98 V), gate-leve
 
 .include $ROOT/spice/headsag_gates.sp
 
-* rail: 1 us ramp, one-conversion spike in the band, droop, recovery, slow mode in the band,
+* rail at the corner supply: 1 us ramp, one-conversion spike in the band, droop, recovery, slow mode in the band,
 * back to fast in the band, then a dip to 0.4 V for 20 us and one to 0.5 V for 5 us. The dips
 * and the power-on reset that follows them are taken in slow mode, where the clock has few edges,
 * and fast mode resumes once the reset has cleared at every corner.
-vsup sup 0 pwl(0 0 1u 1.2 6u 1.2 6.001u 0.97
+vsup sup 0 pwl(0 0 1u {vdd} 6u {vdd} 6.001u 0.97
 + 6.0201u 0.97 6.0211u 0.955 6.0391u 0.955 6.0401u 0.97
-+ 6.4u 0.97 6.401u 0.91 6.7u 0.91 6.701u 1.2 6.9u 1.2 6.901u 0.97
-+ 42u 0.97 42.1u 0.4 62.1u 0.4 62.2u 1.2 67.8u 1.2 67.9u 0.5 72.9u 0.5 73u 1.2)
++ 6.4u 0.97 6.401u 0.91 6.7u 0.91 6.701u {vdd} 6.9u {vdd} 6.901u 0.97
++ 42u 0.97 42.1u 0.4 62.1u 0.4 62.2u {vdd} 67.8u {vdd} 67.9u 0.5 72.9u 0.5 73u {vdd})
 
 * 25 MHz from 5.2 us, after the power-on reset has released, and 32.768 kHz in slow mode from
 * 6.925 to 40.725 us, 41.925 to 66.945 us and 67.745 to 77.545 us

@@ -2,10 +2,13 @@
 * held: rst_n stayed below half the rail from 0.7 V until the rail reached the release point
 * (0.92 V, code 0). confirmations: compare phases that ended after the power-on reset cleared
 * and the rail passed the release point, and before rst_n rose.
+* Crossings of half the rail count only once the rail has passed 0.3 V, because both start
+* near 0 V and cross on noise.
+meas tran rail_03 when v(vdd)=0.3 rise=1
 meas tran rail_07 when v(vdd)=0.7 rise=1
 meas tran rail_release when v(vdd)=0.92 rise=1
-meas tran por_cleared when v(xdut.por_n)=v(half) rise=1
-meas tran reset_released when v(rst_n)=v(half) rise=1
+meas tran por_cleared when v(xdut.por_n)=v(half) rise=1 td=$&rail_03
+meas tran reset_released when v(rst_n)=v(half) rise=1 td=$&rail_03
 meas tran por_release_v find v(vdd) at=por_cleared
 let gap = v(rst_n) - v(half)
 let stamp = time

@@ -91,7 +91,7 @@ def test_current_before_release_fails_the_row(tmp_path):
 def function_stand_in(flag, reset):
     rail = (ROOT / "benches/function.sp").read_text()
     rail = rail[rail.index("vsup sup 0"):rail.index("* 25 MHz")].replace("vsup sup 0", "vsup vdd 0")
-    return [rail, "vflag flag 0 pwl(" + flag + ")", "vrst rst_n 0 pwl(" + reset + ")",
+    return [".param vdd=1.2", rail, "vflag flag 0 pwl(" + flag + ")", "vrst rst_n 0 pwl(" + reset + ")",
             ".subckt monitor hdr_slow_n", "vhdr hdr_slow_n 0 pwl(0 1.2 7u 1.2 7.001u 0 8u 0 8.001u 1.2)",
             ".ends", "xdut hdr_slow_n monitor"]
 

@@ -7,7 +7,7 @@ from ngspice_run import run_deck
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None):
+def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None, early_bump=""):
     """A 10 us ramp to 1.2 V (0.92 V at 7.667 us), compare phases ending every 40 ns."""
     glitch = ""
     if reset_glitch_us is not None:
@@ -20,7 +20,7 @@ def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None):
         "bhalf half 0 v = v(vdd) / 2",
         f"vrst rst_n 0 pwl(0 0 {glitch}{reset_rises_us}u 0 {reset_rises_us + 0.001}u 1.2)",
         ".subckt stand_in",
-        f"vpor por_n 0 pwl(0 0 {por_clears_us}u 0 {por_clears_us + 0.001}u 1.2)",
+        f"vpor por_n 0 pwl(0 0 {early_bump}{por_clears_us}u 0 {por_clears_us + 0.001}u 1.2)",
         "vcmp cmp 0 pulse(0 1.2 0 100p 100p 19.9n 40n)",
         ".ends",
         "xdut stand_in",
@@ -55,3 +55,9 @@ def test_reset_that_never_rises_fails(tmp_path):
     figures, log = run_measure(tmp_path, 6.0, 20.0)
     assert "confirmations" not in figures
     assert "rror" in log or "failed" in log
+
+
+def test_crossing_near_zero_rail_is_ignored(tmp_path):
+    figures, _ = run_measure(tmp_path, 6.0, 7.75, early_bump="0.05u 0 0.1u 0.02 0.15u 0 ")
+    assert figures["por_release_v"] == pytest.approx(0.72, abs=0.002)
+    assert figures["confirmations"] == 2
