@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, and the table below keeps each finding with
 its failing case, its fix and the test or run that covers it. Findings R1 to R10 come from the
 first review of the plan. S1 to S3 come from a second reading of the plan and the specification,
-in which nothing was simulated. Each S case was then checked against the design as built.
+in which nothing was simulated. Each S case was then checked against the design as built. Several of the runs named below do not finish yet, because ngspice stops them, and the pending list says which rows that leaves open.
 
 .. list-table::
    :header-rows: 1

@@ -29,10 +29,10 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 
 ## Bench conventions
 
-Benches drive the rail through 1 Ohm, `vref` through 5 kOhm, and every logic input through a kit buffer. The drivers and the output loads stand for the tile's logic and run from a supply that follows the rail, so their current is not counted as the monitor's. The threshold and gate-level benches add 100 pF of rail decoupling, which stands for the tile's own and keeps the rail node solvable.
+Benches drive the rail through 1 Ohm, `vref` through 5 kOhm, and every logic input through a kit buffer. The drivers and the output loads stand for the tile's logic and run from a supply that follows the rail, so their current is not counted as the monitor's. The threshold and gate-level benches add 1 nF of rail decoupling, which stands for the tile's own and cleared solver stops in the threshold search. The gate-level droop bench behaves differently with 100 pF, and that is not understood yet (see the note on rail decoupling).
 
 Threshold benches drive the phases from the bench, with the slow-mode timing of a 200 ns oscillator period. The real oscillator is slower at the slow corners, so the bench's auto-zero and compare times are shorter than the circuit's there. A probe is two conversions at one rail, and the search runs as one transient that pauses after each probe.
 
-The current and droop benches start their clock at 5.2 us, after the power-on reset has released at every corner, because clocking the gate-level logic through the ramp costs most of the run and tests nothing that those rows measure. The reset benches clock the logic from the start.
+The current, droop and function benches start their clock at 5.2 us, after the power-on reset has released at every corner, because clocking the gate-level logic through the ramp costs most of the run and tests nothing that those rows measure. The function bench runs on the gate-level logic too, because the d_cosim logic stopped ngspice at the power-on reset's release. The reset benches clock the logic from the start.
 
 ngspice often stops these circuits with "timestep too small". Each deck therefore sets its own solver options, which are the ones that ran it through in the cases tried (see the note on solver aborts). No setting was found that avoids the stop in every run.
