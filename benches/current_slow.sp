@@ -9,16 +9,12 @@ vsup sup 0 pwl(0 0 1u {vdd})
 vclk_fast clk_fast 0 pulse(0 1.4 5.2u 100p 100p 19.9n 40n)
 vclk_slow clk_slow 0 pulse(0 1.4 6.0u 100p 100p 15.2588u 30.5176u)
 vmode mode_src 0 pwl(0 1.4 5.905u 1.4 5.9051u 0)
-bclk clk_src 0 v = v(mode_src) > 0.7 ? v(clk_fast) : v(clk_slow)
+xclkmux clk_src clk_slow clk_fast mode_src bench_vdd 0 sg13g2_mux2_1
 vthr2 thr2_src 0 dc 0
 vthr1 thr1_src 0 dc 1.4
 vthr0 thr0_src 0 dc 1.4
 
 .include $ROOT/benches/monitor_harness.inc
-
-* decoupling of the tile's rail, which also keeps the rail node solvable
-cdecap vdd 0 1n
-.option method=trap reltol=1e-3 rshunt=1e12 gmin=1e-11
 
 xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
 .save v(rst_n) i(vsup)

@@ -14,10 +14,6 @@ vthr0 thr0_src 0 dc 0
 
 .include $ROOT/benches/monitor_harness.inc
 
-* decoupling of the tile's rail, which also keeps the rail node solvable
-cdecap vdd 0 1n
-.option method=trap reltol=1e-3 rshunt=1e12 gmin=1e-11
-
 xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
 .save v(vdd) v(flag) v(rst_n)
 

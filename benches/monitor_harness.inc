@@ -1,8 +1,7 @@
 * Bench around the whole monitor. The deck defines the rail source vsup (node sup), the clock
-* clk_src, the mode mode_src, the code levels thr2_src thr1_src thr0_src, the monitor xdut and
-* its own solver options.
+* clk_src, the mode mode_src, the code levels thr2_src thr1_src thr0_src and the monitor xdut.
 
-rsup sup vdd 1
+.include $ROOT/benches/rail.inc
 vvref vref_src 0 {vref}
 rvref vref_src vref 5k
 

@@ -1,6 +1,6 @@
-Reset on a 10 us ramp, fast mode, code 0, gate-level logic
+Reset on a 10 us ramp, fast mode, code 0, logic in d_cosim
 
-.include $ROOT/spice/headsag_gates.sp
+.include $ROOT/spice/headsag.sp
 
 vsup sup 0 pwl(0 0 10u {vdd})
 vclk clk_src 0 pulse(0 1.4 0 100p 100p 19.9n 40n)
@@ -11,11 +11,7 @@ vthr0 thr0_src 0 dc 0
 
 .include $ROOT/benches/monitor_harness.inc
 
-* decoupling of the tile's rail, which also keeps the rail node solvable
-cdecap vdd 0 1n
-.option method=trap reltol=1e-3 rshunt=1e12 gmin=1e-11
-
-xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
+xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 .save v(vdd) v(half) v(rst_n) v(xdut.por_n) v(xdut.cmp)
 
 .control

@@ -1,12 +1,13 @@
 * Reset figures, shared by reset_fast and reset_slow. Before this the deck has run the ramp.
-* held: rst_n stayed below half the rail from 0.7 V until the rail reached the release point
-* (0.92 V, code 0). confirmations: compare phases that ended after the power-on reset cleared
-* and the rail passed the release point, and before rst_n rose.
+* held: rst_n stayed below half the rail from 0.7 V until the rail came within 25 mV of the
+* nominal release point (0.895 V, code 0). confirmations: compare phases that ended after the
+* power-on reset cleared and the rail reached 0.895 V, and before rst_n rose. The 25 mV keep both
+* figures right for any release point within the specification's 20 mV.
 * Crossings of half the rail count only once the rail has passed 0.3 V, because both start
 * near 0 V and cross on noise.
 meas tran rail_03 when v(vdd)=0.3 rise=1
 meas tran rail_07 when v(vdd)=0.7 rise=1
-meas tran rail_release when v(vdd)=0.92 rise=1
+meas tran rail_release when v(vdd)=0.895 rise=1
 meas tran por_cleared when v(xdut.por_n)=v(half) rise=1 td=$&rail_03
 meas tran reset_released when v(rst_n)=v(half) rise=1 td=$&rail_03
 meas tran por_release_v find v(vdd) at=por_cleared

@@ -1,6 +1,6 @@
-Reset on a 1 ms ramp, slow mode, code 0, gate-level logic
+Reset on a 1 ms ramp, slow mode, code 0, logic in d_cosim
 
-.include $ROOT/spice/headsag_gates.sp
+.include $ROOT/spice/headsag.sp
 
 vsup sup 0 pwl(0 0 1m {vdd})
 vclk clk_src 0 pulse(0 1.4 10u 100p 100p 15.2588u 30.5176u)
@@ -11,16 +11,12 @@ vthr0 thr0_src 0 dc 0
 
 .include $ROOT/benches/monitor_harness.inc
 
-* decoupling of the tile's rail, which also keeps the rail node solvable
-cdecap vdd 0 1n
-.option method=trap reltol=1e-3 rshunt=1e12 gmin=1e-11
-
-xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
+xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 .save v(vdd) v(half) v(rst_n) v(xdut.por_n) v(xdut.cmp)
 
 .control
 set num_threads=1
-tran 50n 1m
+tran 50n 1m 0 500n
 .include $ROOT/benches/reset_measure.inc
 .endc
 .end

@@ -7,9 +7,9 @@ vcmp cmp_src 0 pulse(0 1.4 20n 100p 100p 19.9n 40n)
 vst strobe_src 0 pulse(1.4 0 20n 100p 100p 19.9n 40n)
 vhf hdr_fast_src 0 dc 0
 vhs hdr_slow_src 0 dc 1.4
-.csparam t_probe = 80n
-.csparam t_read = 82n
+.csparam t_probe = 86n
 .csparam t_step = 2n
+.csparam t_max = 1n
 
 .include $ROOT/benches/threshold_search.inc
 .end

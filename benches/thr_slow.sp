@@ -7,9 +7,9 @@ vcmp cmp_src 0 pulse(0 1.4 660n 100p 100p 199.9n 900n)
 vst strobe_src 0 pulse(0 1.4 860n 100p 100p 20n 900n)
 vhf hdr_fast_src 0 dc 1.4
 vhs hdr_slow_src 0 pulse(1.4 0 10n 100p 100p 859.9n 900n)
-.csparam t_probe = 1800n
-.csparam t_read = 1763n
+.csparam t_probe = 1766n
 .csparam t_step = 10n
+.csparam t_max = 10n
 
 .include $ROOT/benches/threshold_search.inc
 .end

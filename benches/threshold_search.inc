@@ -1,13 +1,11 @@
 * Threshold search shared by thr_fast and thr_slow. The deck defines periodic phase sources
 * (az_src, cmp_src, strobe_src, hdr_fast_src, hdr_slow_src), one conversion a period, and the
-* csparams t_probe (two conversions), t_read (when the first probe's decision is read, just after
-* its second strobe) and t_step.
+* csparams t_probe (two conversions, the second decision read at its end), t_step and t_max
+* (the longest time step).
 
 * rail and reference
 vsup sup 0 dc 0.9
-rsup sup vdd 1
-* decoupling of the tile's rail, which also keeps the rail node solvable
-cdecap vdd 0 1n
+.include $ROOT/benches/rail.inc
 vvref vref_src 0 {vref}
 rvref vref_src vref 5k
 
@@ -44,29 +42,31 @@ xcmp top cmp_out az hdr_fast_n hdr_slow_n vdd 0 comparator
 xlat cmp_out strobe por_n hdr_fast_n hdr_slow_n trip vdd 0 out_latch
 xload trip_load trip vdd 0 sg13g2_inv_1
 
-.option method=trap reltol=1e-3 rshunt=1e12 gmin=1e-11
+.option klu
 .save v(trip)
 
 .control
 set num_threads=1
 
-* One transient runs every probe. A probe is two conversions at one rail, and only the second is
-* read, so the auto-zero that it uses starts from a compare at the same rail, as in the circuit.
-* The run pauses just after each probe's second strobe, and the rail for the next probe is set
-* during the next auto-zero. The first probe warms up and is not read.
+* Every probe is its own transient of two conversions at one rail, from the same mismatch draw.
+* Only the second decision is read, so the auto-zero that it uses starts from a compare at the
+* same rail, as in the circuit. No run is paused, because ngspice fails soon after a resume here.
 * Taps 0 to 8: tap k puts segments 1 to k on VSS, so its trip point is 0.90 + 0.02 k V.
 * Taps 0 to 7 are the falling thresholds of codes 0 to 7, and tap k + 1 is the release point of
-* code k. Tap 0 searches +-32 mV in 8 probes, every later tap +-4 mV around the last error in
-* 5 probes (0.25 mV). A result on a window's edge moves the search to the next wider window
-* (+-32 mV, then +-128 mV in 10 probes).
-alter vsup dc = 0.9
-let run_length = 250 * t_probe
-stop when time > $&t_read
-tran $&t_step $&run_length
-let next_probe = 1
+* code k. Tap 0 searches +-32 mV in 7 probes, every later tap +-4 mV around the last error in
+* 4 probes, which leaves 0.5 mV. A result on a window's edge moves the search to the next wider
+* window (+-32 mV, then +-128 mV in 9 probes).
+* A probe whose transient stops is run once more on half the longest step. A second stop ends
+* the search, and no figure is printed.
 let found = vector(9)
 let tap = 0
 let offset = 0
+let failed = 0
+let probes_run = 0
+let t_end = 0
+let decision = -1
+let threshold = 0
+let edge = 0
 while tap <= 8
   let i = 1
   while i <= 8
@@ -88,15 +88,15 @@ while tap <= 8
   while searching > 0
     if level = 0
       let half_window = 0.004
-      let probes = 5
+      let probes = 4
     end
     if level = 1
       let half_window = 0.032
-      let probes = 8
+      let probes = 7
     end
     if level = 2
       let half_window = 0.128
-      let probes = 10
+      let probes = 9
       let offset = 0
     end
     let low = nominal + offset - half_window
@@ -105,22 +105,48 @@ while tap <= 8
     while probe < probes
       let rail = (low + high) / 2
       alter vsup dc = $&rail
-      let read_at = next_probe * t_probe + t_read
-      delete all
-      stop when time > $&read_at
-      resume
-      meas tran decision find v(trip) at=$&read_at
+      let step_limit = t_max
+      let attempt = 0
+      let done = 0
+      while done = 0
+        destroy all
+        tran $&t_step $&t_probe 0 $&step_limit
+        let attempt = attempt + 1
+        let t_end = time[length(time) - 1]
+        if t_end > t_probe * 0.999
+          let done = 1
+        else
+          echo "probe at $&rail V stopped at $&t_end s, attempt $&attempt"
+          if attempt > 1
+            let done = 2
+          end
+          let step_limit = step_limit / 2
+        end
+      end
+      let probes_run = probes_run + 1
+      if done = 2
+        let failed = 1
+        break
+      end
+      let decision = -1
+      let decision = v(trip)[length(time) - 1]
+      if decision < 0
+        let failed = 1
+        break
+      end
       if decision > rail / 2
         let low = rail
       else
         let high = rail
       end
-      let next_probe = next_probe + 1
       let probe = probe + 1
+    end
+    if failed = 1
+      break
     end
     let threshold = (low + high) / 2
     let edge = abs(threshold - nominal - offset) - half_window
-    if edge > -0.0005
+    if edge > -0.0004
       if level < 2
         let level = level + 1
       else
@@ -130,24 +156,32 @@ while tap <= 8
       let searching = 0
     end
   end
+  if failed = 1
+    break
+  end
   let found[tap] = threshold
   let offset = threshold - nominal
   let tap = tap + 1
 end
 
-let err_c0_mv = (found[0] - 0.90) * 1000
-let err_c1_mv = (found[1] - 0.92) * 1000
-let err_c2_mv = (found[2] - 0.94) * 1000
-let err_c3_mv = (found[3] - 0.96) * 1000
-let err_c4_mv = (found[4] - 0.98) * 1000
-let err_c5_mv = (found[5] - 1.00) * 1000
-let err_c6_mv = (found[6] - 1.02) * 1000
-let err_c7_mv = (found[7] - 1.04) * 1000
-print err_c0_mv err_c1_mv err_c2_mv err_c3_mv err_c4_mv err_c5_mv err_c6_mv err_c7_mv
-let code = 0
-while code <= 7
-  let hyst_mv = (found[code + 1] - found[code]) * 1000
-  print hyst_mv
-  let code = code + 1
+echo "probes run: $&probes_run"
+if failed = 1
+  echo "search ended by a failed probe, no figure"
+else
+  let err_c0_mv = (found[0] - 0.90) * 1000
+  let err_c1_mv = (found[1] - 0.92) * 1000
+  let err_c2_mv = (found[2] - 0.94) * 1000
+  let err_c3_mv = (found[3] - 0.96) * 1000
+  let err_c4_mv = (found[4] - 0.98) * 1000
+  let err_c5_mv = (found[5] - 1.00) * 1000
+  let err_c6_mv = (found[6] - 1.02) * 1000
+  let err_c7_mv = (found[7] - 1.04) * 1000
+  print err_c0_mv err_c1_mv err_c2_mv err_c3_mv err_c4_mv err_c5_mv err_c6_mv err_c7_mv
+  let code = 0
+  while code <= 7
+    let hyst_mv = (found[code + 1] - found[code]) * 1000
+    print hyst_mv
+    let code = code + 1
+  end
 end
 .endc

@@ -91,14 +91,21 @@ def test_current_before_release_fails_the_row(tmp_path):
 def function_stand_in(flag, reset):
     rail = (ROOT / "benches/function.sp").read_text()
     rail = rail[rail.index("vsup sup 0"):rail.index("* 25 MHz")].replace("vsup sup 0", "vsup vdd 0")
-    return [".param vdd=1.2", rail, "vflag flag 0 pwl(" + flag + ")", "vrst rst_n 0 pwl(" + reset + ")",
-            ".subckt monitor hdr_slow_n", "vhdr hdr_slow_n 0 pwl(0 1.2 7u 1.2 7.001u 0 8u 0 8.001u 1.2)",
-            ".ends", "xdut hdr_slow_n monitor"]
+    return [".param vdd=1.2", ".csparam corner_vdd = 1.2", rail, *flag, "vrst rst_n 0 pwl(" + reset + ")",
+            "bhalf half 0 v = v(vdd) / 2",
+            ".subckt monitor",
+            "vhdr hdr_slow_n 0 pwl(0 1.2 7.5u 1.2 7.501u 0 8u 0 8.001u 1.2)",
+            "vpor por_n 0 pwl(0 0 4u 0 4.001u 1.2)",
+            ".ends", "xdut monitor"]
 
 
-GOOD_FLAG = "0 1 5.5u 1 5.501u 0 6.5u 0 6.501u 1 6.75u 1 6.751u 0"
-GOOD_RESET = ("0 0 5.5u 0 5.501u 1.2 42.1u 1.2 42.101u 0 63u 0 63.001u 1.2 "
-              "67.95u 1.2 67.951u 0 74u 0 74.001u 1.2")
+# An ideal monitor: falling threshold 0.96 V, release point 0.98 V, and a 40 ns filter in place
+# of the two-conversion confirmation, so that a 20 ns spike does not raise flag.
+GOOD_FLAG = ["braw raw 0 v = v(vdd) < (v(flag) > 0.5 ? 0.98 : 0.96) ? 1 : 0",
+             "rfilter raw filtered 40k", "cfilter filtered 0 1p",
+             "bflag flag 0 v = v(filtered) > 0.5 ? 1 : 0"]
+GOOD_RESET = ("0 0 5.5u 0 5.501u 1.2 72.2u 1.2 72.201u 0 95u 0 95.001u 1.2 "
+              "98.4u 1.2 98.401u 0 105u 0 105.001u 1.2")
 
 
 def test_function_counts_no_failure_on_a_correct_run(tmp_path):
@@ -106,12 +113,25 @@ def test_function_counts_no_failure_on_a_correct_run(tmp_path):
     assert figures["failures"] == 0
 
 
+def test_function_measures_the_thresholds_from_the_flag(tmp_path):
+    figures, _ = run(tmp_path, "function.sp", function_stand_in(GOOD_FLAG, GOOD_RESET))
+    # flag moves 28 ns after each crossing and the rail is read 100 ns before that, at 80 mV/us
+    assert figures["falling"] == pytest.approx(0.96 + 0.08 * 0.072, abs=0.003)
+    assert figures["release"] == pytest.approx(0.98 - 0.08 * 0.072, abs=0.003)
+
+
 def test_function_counts_a_flag_stuck_high(tmp_path):
-    figures, _ = run(tmp_path, "function.sp", function_stand_in("0 1", GOOD_RESET))
-    assert figures["failures"] == 7
+    figures, _ = run(tmp_path, "function.sp", function_stand_in(["vflag flag 0 1"], GOOD_RESET))
+    assert figures["failures"] == 10
 
 
 def test_function_counts_a_reset_that_never_asserts_again(tmp_path):
     reset = "0 0 5.5u 0 5.501u 1.2"
     figures, _ = run(tmp_path, "function.sp", function_stand_in(GOOD_FLAG, reset))
     assert figures["failures"] == 2
+
+
+def test_function_without_flag_fails(tmp_path):
+    figures, log = run(tmp_path, "function.sp", function_stand_in([], GOOD_RESET))
+    assert "rror" in log
+    assert figures.get("failures", 1) > 0

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None, early_bump=""):
-    """A 10 us ramp to 1.2 V (0.92 V at 7.667 us), compare phases ending every 40 ns."""
+    """A 10 us ramp to 1.2 V (0.895 V at 7.458 us), compare phases ending every 40 ns."""
     glitch = ""
     if reset_glitch_us is not None:
         start = reset_glitch_us
@@ -34,20 +34,20 @@ def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None, e
     return {name: values[-1] for name, values in figures.items()}, log
 
 
-@pytest.mark.parametrize("por_clears_us, expected", [(6.0, 2), (7.71, 1)])
+@pytest.mark.parametrize("por_clears_us, expected", [(6.0, 2), (7.49, 1)])
 def test_confirmations_count_from_the_later_event(tmp_path, por_clears_us, expected):
-    figures, _ = run_measure(tmp_path, por_clears_us, 7.75)
+    figures, _ = run_measure(tmp_path, por_clears_us, 7.54)
     assert figures["confirmations"] == expected
     assert figures["held"] == 1
 
 
 def test_por_release_level(tmp_path):
-    figures, _ = run_measure(tmp_path, 6.0, 7.75)
+    figures, _ = run_measure(tmp_path, 6.0, 7.54)
     assert figures["por_release_v"] == pytest.approx(0.72, abs=0.002)
 
 
 def test_reset_glitch_above_0p7_volt_is_not_held(tmp_path):
-    figures, _ = run_measure(tmp_path, 6.0, 7.75, reset_glitch_us=6.5)
+    figures, _ = run_measure(tmp_path, 6.0, 7.54, reset_glitch_us=6.5)
     assert figures["held"] == 0
 
 
@@ -58,6 +58,6 @@ def test_reset_that_never_rises_fails(tmp_path):
 
 
 def test_crossing_near_zero_rail_is_ignored(tmp_path):
-    figures, _ = run_measure(tmp_path, 6.0, 7.75, early_bump="0.05u 0 0.1u 0.02 0.15u 0 ")
+    figures, _ = run_measure(tmp_path, 6.0, 7.54, early_bump="0.05u 0 0.1u 0.02 0.15u 0 ")
     assert figures["por_release_v"] == pytest.approx(0.72, abs=0.002)
     assert figures["confirmations"] == 2

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip"):
     deck = tmp_path / "search.sp"
     search = (ROOT / "benches/threshold_search.inc").read_text()
-    search = search.replace("find v(trip)", f"find v({read_node})")
+    search = search.replace("v(trip)[", f"v({read_node})[").replace("$ROOT", str(ROOT))
     deck.write_text("\n".join([
         "threshold search with stand-in blocks",
         ".param vref=0.6",
@@ -22,8 +22,8 @@ def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip"):
         "vhf hdr_fast_src 0 dc 0",
         "vhs hdr_slow_src 0 dc 1.4",
         ".csparam t_probe = 10n",
-        ".csparam t_read = 5n",
         ".csparam t_step = 1n",
+        ".csparam t_max = 1n",
         search,
         ".end",
     ]))
