@@ -4,9 +4,9 @@ Supply current, fast mode, code 3, gate-level logic
 
 * 1 us ramp, rst_n released about 0.4 us after the clock starts, then ten conversions averaged
 vsup sup 0 pwl(0 0 1u {vdd})
-* The clock starts at 5.2 us, once the power-on reset has released at every corner, because
+* The clock starts at 6.2 us, once the power-on reset has released at every corner, because
 * 25 MHz edges on the gate-level logic during the ramp cost most of the run and test nothing here.
-vclk clk_src 0 pulse(0 1.4 5.2u 100p 100p 19.9n 40n)
+vclk clk_src 0 pulse(0 1.4 6.2u 100p 100p 19.9n 40n)
 vmode mode_src 0 dc 1.4
 vthr2 thr2_src 0 dc 0
 vthr1 thr1_src 0 dc 1.4
@@ -19,9 +19,9 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
 
 .control
 set num_threads=1
-tran 2n 6.2u
-meas tran released find v(rst_n) at=5.8u
-meas tran supply avg i(vsup) from=5.8u to=6.2u
+tran 2n 7.2u
+meas tran released find v(rst_n) at=6.8u
+meas tran supply avg i(vsup) from=6.8u to=7.2u
 let idd_ua = -supply * 1e6
 if released < 0.6
   echo "rst_n not released before the window"

@@ -2,13 +2,13 @@ Supply current, slow mode, code 3, gate-level logic
 
 .include $ROOT/spice/headsag_gates.sp
 
-* Power-up in fast mode, slow mode from 5.9 us, averaged over one whole 32.768 kHz period
+* Power-up in fast mode, slow mode from 6.9 us, averaged over one whole 32.768 kHz period
 vsup sup 0 pwl(0 0 1u {vdd})
-* The clock starts at 5.2 us, once the power-on reset has released at every corner, because
+* The clock starts at 6.2 us, once the power-on reset has released at every corner, because
 * 25 MHz edges on the gate-level logic during the ramp cost most of the run and test nothing here.
-vclk_fast clk_fast 0 pulse(0 1.4 5.2u 100p 100p 19.9n 40n)
-vclk_slow clk_slow 0 pulse(0 1.4 6.0u 100p 100p 15.2588u 30.5176u)
-vmode mode_src 0 pwl(0 1.4 5.905u 1.4 5.9051u 0)
+vclk_fast clk_fast 0 pulse(0 1.4 6.2u 100p 100p 19.9n 40n)
+vclk_slow clk_slow 0 pulse(0 1.4 7.0u 100p 100p 15.2588u 30.5176u)
+vmode mode_src 0 pwl(0 1.4 6.905u 1.4 6.9051u 0)
 xclkmux clk_src clk_slow clk_fast mode_src bench_vdd 0 sg13g2_mux2_1
 vthr2 thr2_src 0 dc 0
 vthr1 thr1_src 0 dc 1.4
@@ -21,9 +21,9 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
 
 .control
 set num_threads=1
-tran 20n 67.1u
-meas tran released find v(rst_n) at=36.4u
-meas tran supply avg i(vsup) from=36.5u to=67.0176u
+tran 20n 68.1u
+meas tran released find v(rst_n) at=37.4u
+meas tran supply avg i(vsup) from=37.5u to=68.0176u
 let idd_ua = -supply * 1e6
 if released < 0.6
   echo "rst_n not released before the window"

@@ -3,10 +3,10 @@ Droop latency, fast mode, code 0, gate-level logic
 .include $ROOT/spice/headsag_gates.sp
 
 * 1 us ramp to the corner rail, then a 1 ns droop to 0.85 V, 2 ns before a strobe
-vsup sup 0 pwl(0 0 1u {vdd} 5.838u {vdd} 5.839u 0.85)
-* The clock starts at 5.2 us, once the power-on reset has released at every corner, because
+vsup sup 0 pwl(0 0 1u {vdd} 6.838u {vdd} 6.839u 0.85)
+* The clock starts at 6.2 us, once the power-on reset has released at every corner, because
 * 25 MHz edges on the gate-level logic during the ramp cost most of the run and test nothing here.
-vclk clk_src 0 pulse(0 1.4 5.2u 100p 100p 19.9n 40n)
+vclk clk_src 0 pulse(0 1.4 6.2u 100p 100p 19.9n 40n)
 vmode mode_src 0 dc 1.4
 vthr2 thr2_src 0 dc 0
 vthr1 thr1_src 0 dc 0
@@ -19,11 +19,11 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
 
 .control
 set num_threads=1
-tran 2n 6.1u
-meas tran released find v(rst_n) at=5.83u
-meas tran flag_before find v(flag) at=5.83u
-meas tran flagged when v(flag)=0.425 rise=1 td=5.838u
-let latency_ns = (flagged - 5.838u) * 1e9
+tran 2n 7.1u
+meas tran released find v(rst_n) at=6.83u
+meas tran flag_before find v(flag) at=6.83u
+meas tran flagged when v(flag)=0.425 rise=1 td=6.838u
+let latency_ns = (flagged - 6.838u) * 1e9
 if released < 0.5
   echo "rst_n not released before the droop"
   let latency_ns = 1e6

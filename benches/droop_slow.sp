@@ -2,15 +2,15 @@ Droop latency, slow mode, code 0, gate-level logic
 
 .include $ROOT/spice/headsag_gates.sp
 
-* Power-up in fast mode, slow mode from 5.9 us with clock edges from 6.0 us. The droop to 0.85 V
-* comes 3 us after the clock edge at 36.5 us, after that edge's burst at every corner, so the
+* Power-up in fast mode, slow mode from 6.9 us with clock edges from 7.0 us. The droop to 0.85 V
+* comes 3 us after the clock edge at 37.5 us, after that edge's burst at every corner, so the
 * next burst is the first to see it.
-vsup sup 0 pwl(0 0 1u {vdd} 39.5176u {vdd} 39.5186u 0.85)
-* The clock starts at 5.2 us, once the power-on reset has released at every corner, because
+vsup sup 0 pwl(0 0 1u {vdd} 40.5176u {vdd} 40.5186u 0.85)
+* The clock starts at 6.2 us, once the power-on reset has released at every corner, because
 * 25 MHz edges on the gate-level logic during the ramp cost most of the run and test nothing here.
-vclk_fast clk_fast 0 pulse(0 1.4 5.2u 100p 100p 19.9n 40n)
-vclk_slow clk_slow 0 pulse(0 1.4 6.0u 100p 100p 15.2588u 30.5176u)
-vmode mode_src 0 pwl(0 1.4 5.905u 1.4 5.9051u 0)
+vclk_fast clk_fast 0 pulse(0 1.4 6.2u 100p 100p 19.9n 40n)
+vclk_slow clk_slow 0 pulse(0 1.4 7.0u 100p 100p 15.2588u 30.5176u)
+vmode mode_src 0 pwl(0 1.4 6.905u 1.4 6.9051u 0)
 xclkmux clk_src clk_slow clk_fast mode_src bench_vdd 0 sg13g2_mux2_1
 vthr2 thr2_src 0 dc 0
 vthr1 thr1_src 0 dc 0
@@ -23,11 +23,11 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
 
 .control
 set num_threads=1
-tran 20n 129.5u
-meas tran released find v(rst_n) at=39.5u
-meas tran flag_before max v(flag) from=6.1u to=39.5u
-meas tran flagged when v(flag)=0.425 rise=1 td=39.5176u
-let latency_us = (flagged - 39.5176u) * 1e6
+tran 20n 130.5u
+meas tran released find v(rst_n) at=40.5u
+meas tran flag_before max v(flag) from=7.1u to=40.5u
+meas tran flagged when v(flag)=0.425 rise=1 td=40.5176u
+let latency_us = (flagged - 40.5176u) * 1e6
 if released < 0.5
   echo "rst_n not released before the droop"
   let latency_us = 1e6

@@ -2,6 +2,7 @@
 * clk_src, the mode mode_src, the code levels thr2_src thr1_src thr0_src and the monitor xdut.
 
 .include $ROOT/benches/rail.inc
+.option method=gear reltol=1e-3
 vvref vref_src 0 {vref}
 rvref vref_src vref 5k
 

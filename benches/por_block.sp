@@ -1,6 +1,9 @@
 por block bench
 * rail through 1 Ohm, POR current through its own ammeter, kit buffer load on por_n
-Vrail rail_src 0 pwl(0 0 1u 0 11u 1.2 40u 1.2 41u 0.4 61u 0.4 62u 1.2 100u 1.2 101u 0.5 106u 0.5 107u 1.2 200u 1.2)
+Vrail rail_ramp 0 pwl(0 0 1u 0 11u 1.2 40u 1.2 41u 0.4 61u 0.4 62u 1.2 100u 1.2 101u 0.5 106u 0.5 107u 1.2 200u 1.2)
+* The ripple source idles with a 1 s period until the ripple run, since its
+* edges would otherwise set a breakpoint every 5 ns in every run.
+Vripple rail_src rail_ramp pulse(0 0 1 100p 100p 0.5 1)
 Rrail rail_src vdd 1
 Vpor vdd vdd_por 0
 Xpor por_n vdd_por 0 por
@@ -19,21 +22,25 @@ meas tran t_level when x=0 rise=1 from=t03
 meas tran release_level_v find v(vdd) at=t_level
 meas tran t_assert when x=0 fall=1 from=110m
 meas tran assert_level_v find v(vdd) at=t_assert
+meas tran i_slow avg i(Vpor) from=105m to=110m
 let level = release_level_v
 let hysteresis = (release_level_v - assert_level_v)*1e3
+let current = i_slow*1e6
 set hysteresis = "$&hysteresis"
 set level = "$&level"
+set current = "$&current"
 
 * 1 ms ramp
+* por_n must stay low from 0.4 V until 1 us after the rail reaches the level
 alter @Vrail[pwl] = [ 0 0 1u 0 1.001m 1.2 1.05m 1.2 ]
 tran 50n 1.05m
 let x = v(por_n) - 0.5*v(vdd)
 meas tran t04 when v(vdd)=0.4 rise=1
-meas tran t07 when v(vdd)=0.7 rise=1
-meas tran x_max max x from=t04 to=t07
+meas tran t_level when v(vdd)=$level rise=1
+let t_held = t_level + 1u
+meas tran x_max max x from=t04 to=t_held
 meas tran t_rel when x=0 rise=1 from=t04
 meas tran release_slow_v find v(vdd) at=t_rel
-meas tran t_level when v(vdd)=$level rise=1
 let held_slow = x_max lt 0
 let delay_slow_us = (t_rel - t_level)*1e6
 print release_slow_v held_slow delay_slow_us
@@ -43,11 +50,11 @@ alter @Vrail[pwl] = [ 0 0 1u 0 11u 1.2 40u 1.2 41u 0.4 61u 0.4 62u 1.2 100u 1.2 
 tran 10n 200u
 let x = v(por_n) - 0.5*v(vdd)
 meas tran t04 when v(vdd)=0.4 rise=1
-meas tran t07 when v(vdd)=0.7 rise=1
-meas tran x_max max x from=t04 to=t07
+meas tran t_level when v(vdd)=$level rise=1
+let t_held = t_level + 1u
+meas tran x_max max x from=t04 to=t_held
 meas tran t_rel when x=0 rise=1 from=t04
 meas tran release_fast_v find v(vdd) at=t_rel
-meas tran t_level when v(vdd)=$level rise=1
 let held_fast = x_max lt 0
 let delay_fast_us = (t_rel - t_level)*1e6
 
@@ -69,10 +76,34 @@ let dip05_release_us = (d05_rel - d05_back)*1e6
 
 let release_level_v = $level
 let hysteresis_mv = $hysteresis
+let idd_slow_ua = $current
 
 * current at 1.2 V after settling
 meas tran i_por avg i(Vpor) from=170u to=200u
 let idd_por_ua = i_por*1e6
-print release_level_v hysteresis_mv release_fast_v held_fast delay_fast_us dip04_asserts dip04_release_us dip05_asserts dip05_release_us idd_por_ua
+print release_level_v hysteresis_mv release_fast_v held_fast delay_fast_us dip04_asserts dip04_release_us dip05_asserts dip05_release_us idd_por_ua idd_slow_ua
+
+* slow ramp through the release level with 40 mV p-p ripple at 97 MHz
+* The rail climbs to 50 mV below the level, then crosses 100 mV in 30 us while
+* the ripple runs, and stays 50 mV above the level for 25 us. This run alone is
+* at reltol 1e-3, since it only counts releases and takes most of the run time.
+let below = release_level_v - 0.05
+let above = release_level_v + 0.05
+set below = "$&below"
+set above = "$&above"
+alter @Vrail[pwl] = [ 0 0 1u 0 11u $below 15u $below 45u $above 70u $above ]
+alter @Vripple[pulse] = [ -0.02 0.02 15u 100p 100p 5.0547n 10.3093n ]
+option reltol=1e-3
+tran 2n 70u
+
+* releases under ripple
+* Rising crossings of por_n through half the rail, counted once the rail has passed 0.3 V
+meas tran ripple_start when v(vdd)=0.3 rise=1
+let released = v(por_n) gt 0.5*v(vdd)
+let points = length(released)
+let rises = released[1,points-1] gt released[0,points-2]
+let after = time[1,points-1] ge ripple_start
+let ripple_releases = mean(rises*after)*(points-1)
+print ripple_releases
 .endc
 .end

@@ -1,7 +1,7 @@
 * Threshold search shared by thr_fast and thr_slow. The deck defines periodic phase sources
 * (az_src, cmp_src, strobe_src, hdr_fast_src, hdr_slow_src), one conversion a period, and the
-* csparams t_probe (two conversions, the second decision read at its end), t_step and t_max
-* (the longest time step).
+* csparams t_probe (one probe, its last decision read at its end), t_step and t_max (the
+* longest time step).
 
 * rail and reference
 vsup sup 0 dc 0.9
@@ -42,20 +42,20 @@ xcmp top cmp_out az hdr_fast_n hdr_slow_n vdd 0 comparator
 xlat cmp_out strobe por_n hdr_fast_n hdr_slow_n trip vdd 0 out_latch
 xload trip_load trip vdd 0 sg13g2_inv_1
 
-.option klu
+.option method=trap reltol=1e-5
 .save v(trip)
 
 .control
 set num_threads=1
 
-* Every probe is its own transient of two conversions at one rail, from the same mismatch draw.
-* Only the second decision is read, so the auto-zero that it uses starts from a compare at the
-* same rail, as in the circuit. No run is paused, because ngspice fails soon after a resume here.
+* Every probe is its own transient at one rail, from the same mismatch draw. A fast probe is two
+* conversions and only the second is read, so its auto-zero starts from a compare at the same
+* rail, as in the circuit. No run is paused, because ngspice fails soon after a resume here.
 * Taps 0 to 8: tap k puts segments 1 to k on VSS, so its trip point is 0.90 + 0.02 k V.
 * Taps 0 to 7 are the falling thresholds of codes 0 to 7, and tap k + 1 is the release point of
-* code k. Tap 0 searches +-32 mV in 7 probes, every later tap +-4 mV around the last error in
-* 4 probes, which leaves 0.5 mV. A result on a window's edge moves the search to the next wider
-* window (+-32 mV, then +-128 mV in 9 probes).
+* code k. Tap 0 searches +-16 mV in 6 probes, every later tap +-2 mV around the last error in
+* 3 probes, which leaves 0.5 mV. A result on a window's edge moves the search to the next wider
+* window (+-16 mV, then +-128 mV in 9 probes).
 * A probe whose transient stops is run once more on half the longest step. A second stop ends
 * the search, and no figure is printed.
 let found = vector(9)
@@ -87,12 +87,12 @@ while tap <= 8
   let searching = 1
   while searching > 0
     if level = 0
-      let half_window = 0.004
-      let probes = 4
+      let half_window = 0.002
+      let probes = 3
     end
     if level = 1
-      let half_window = 0.032
-      let probes = 7
+      let half_window = 0.016
+      let probes = 6
     end
     if level = 2
       let half_window = 0.128

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, and the table below keeps each finding with
 its failing case, its fix and the test or run that covers it. Findings R1 to R10 come from the
 first review of the plan. S1 to S3 come from a second reading of the plan and the specification,
-in which nothing was simulated. Each S case was then checked against the design as built. Several of the runs named below do not finish yet, because ngspice stops them, and the pending list says which rows that leaves open.
+in which nothing was simulated. Each S case was then checked against the design as built.
+T1 to T9 are failures of the first cut's simulations, each measured on the landed design before
+it was fixed. Rows that a run still misses stand in the pending list with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +107,68 @@ in which nothing was simulated. Each S case was then checked against the design 
      - serious
      - The latch input is a pseudo-NMOS stage that switches below stage 3's auto-zero level.
      - ``unresolved_trip`` of ``comparator_block``
+   * - T1
+     - The threshold deck at a fixed 0.9 V rail ran 3 us, but with one ``stop`` and ``resume``
+       and nothing altered it stopped 5 ns after the resume. Six of eight typ samples of
+       ``thr_fast`` stopped this way.
+     - serious
+     - No run is paused. Each probe is its own transient from the same mismatch draw.
+     - ``thr_fast``, ``thr_slow``
+   * - T2
+     - After a stopped transient, ``resume`` restarted from zero and the search read old
+       measures, logging 403 decisions in one sample.
+     - serious
+     - A stopped probe is run once more on half the longest step, a second stop ends the
+       search, and no figure is printed. The decision is read from the probe's own last point.
+     - ``test_missing_decision_node_fails``, ``thr_fast``, ``thr_slow``
+   * - T3
+     - With trapezoidal integration at reltol 1e-3, ``cmp`` and the comparator's delay nodes
+       alternated by about 10 mV at every point, and gate-level flip-flops changed state
+       inside one long step.
+     - serious
+     - Benches around the whole monitor use gear at reltol 1e-3. The threshold probes use
+       trapezoidal integration at reltol 1e-5, which is converged (T7).
+     - notes on rail decoupling and on the solver's tolerances
+   * - T4
+     - A B source that switches ``clk`` between two clocks jumps in zero time, and the
+       gate-level function deck stopped 12 ns after the change to slow mode.
+     - serious
+     - Benches switch clocks through a kit multiplexer from pulse sources with real edges,
+       with the mode changing while the fast clock is low.
+     - ``function``, ``droop_slow``, ``current_slow``
+   * - T5
+     - The gate-level logic costs about 150 s a simulated microsecond, so the function deck on
+       it could not finish, while the same deck with the logic in d_cosim ran at typ.
+     - serious
+     - The function and reset benches use the logic in d_cosim. The gate netlist stays in
+       ``current_*`` and ``droop_*``, with short windows.
+     - ``function_typ``, ``function_all``, ``reset_*``
+   * - T6
+     - ``por_block`` at slow_cold gave 1.3 mV of hysteresis, so a slow ramp with ripple at the
+       release level can release and assert the POR again and again.
+     - serious
+     - See the note on POR hysteresis.
+     - ``por_release_level``, ``por_ripple_release``
+   * - T7
+     - At the default ``chgtol`` of 10 fC the code-0 threshold moved by +4 mV with gear and
+       -5 mV with trapezoidal integration against tighter settings, and reltol 1e-4 alone was
+       still 1.8 to 1.9 mV off at the slow corners.
+     - serious
+     - Threshold probes use trapezoidal integration at reltol 1e-5, which matched gear at
+       reltol 1e-6 within 0.31 mV at every corner in both modes.
+     - note on the solver's tolerances
+   * - T8
+     - The kit flip-flop inside ``out_latch`` follows D while ``strobe`` is low, and a slowly
+       rising sense node flipped it mid-compare with internal nodes jumping 0.8 V in one step,
+       which stopped the d_cosim runs.
+     - serious
+     - ``out_latch`` is a regenerative stage of its own that decides at the ``strobe`` edge
+       and holds until the next one, and an unresolved comparator still reads as a trip.
+     - ``unresolved_reads_trip*``, every bench around the monitor
+   * - T9
+     - The plan's 0.5 s a fast conversion was four to five times low, and converged threshold
+       figures cost about twice as much again.
+     - serious
+     - Threshold windows after code 0 follow the previous tap, slow probes are one burst,
+       conversions before the window are left out, and quiet spans take long steps.
+     - CPU time of the clean-clone CI run with each bench's share, in the README

@@ -1,37 +1,32 @@
-* power-on reset with rail-level detector
+* power-on reset with ratioed rail-level detector
 .subckt por por_n vdd vss
 
 * rail-level detector
-* The chain (an NMOS diode drop plus a PMOS threshold) lifts sense once the rail
-* clears both and outpulls the bleeders. After release a second chain PMOS joins,
-* which lowers the falling level by the hysteresis. Chain devices are 1 um wide
-* to stay clear of the narrow-width threshold rise.
-XNdiode vdd vdd chain vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ wide diode, one threshold of the level
-XPchain sense vss chain chain sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second threshold of the level
-XPhyst hyst_mid vss chain chain sg13_lv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ hysteresis
-XPswitch sense hold hyst_mid chain sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ on after release
-XNbleed sense vdd vss vss sg13_lv_nmos w=0.15u l=500u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ about 50 nA at 1.2 V, typ
+* A long PMOS with its gate at VSS and a long NMOS with its gate at the rail both
+* conduct more as the rail rises, and the PMOS wins above the level, so sense
+* swings towards the rail and no diode drop is left below it. Both devices move
+* the same way with process, which keeps the slow and fast corners together.
+* The bleeder is above its zero-temperature-coefficient point, so the level falls
+* when hot. A gate-off NMOS adds leakage that grows with temperature and lifts it.
+XPtop sense_top vss vdd vdd sg13_lv_pmos w=0.5u l=28u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bypassed after release, its length sets the hysteresis
+XPbypass sense_top hold vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ shorts the top segment once hold is low
+XPsensor sense vss sense_top vdd sg13_lv_pmos w=0.5u l=133u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ length sets the level against the bleeder
+XNbleed sense vdd vss vss sg13_lv_nmos w=0.15u l=394u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ 0.15 um wide to keep gate leakage down, length sets the level
+XNleak sense vss vss vss sg13_lv_nmos w=6.5u l=0.2u as=2.21p ad=2.21p ps=13.68u pd=13.68u $ width sets the lift at slow_hot, short for its leakage
+XCsense sense vss cap_cmim w=13u l=13u $ 0.25 pF, holds sense down against gate coupling on the 10 us ramp
 
-* The gate-off bleeder adds a leakage that grows with temperature and with a fast
-* process, so the chain needs more drive there. It offsets the fall of both chain
-* thresholds when hot and keeps the level inside 0.55 to 0.8 V at every corner.
-XNleak sense vss vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ level tempco compensation
-XCsense sense vss cap_cmim w=18u l=18u $ 0.5 pF, absorbs bleeder channel charge on fast ramps
+* restore
+* Sense rests 0.02 to 0.3 V below the rail once released (0.3 V when hot), so
+* the pull-up is small to keep its leakage down.
+XPi hold sense vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ small, sets the threshold with XNi
+XNi hold sense vss vss sg13_lv_nmos w=0.6u l=0.5u as=0.20p ad=0.20p ps=1.88u pd=1.88u $ twice XPi, puts the threshold low on sense
 
 * dip kick
-* The sense cap holds sense up when the rail drops faster than the bleeder can
-* follow, so a rail that falls below the still-charged delay node by a PMOS
-* threshold turns on a discharge of sense.
-XPdip kick vdd delay delay sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ on when the rail falls a threshold below delay
+* The delay capacitor stays charged when the rail drops faster than the detector
+* can follow, so a rail that falls a PMOS threshold below delay discharges sense.
+XPdip kick vdd delay delay sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on when the rail falls a threshold below delay, 1 um for fast_cold
 XNkick kick vdd vss vss sg13_lv_nmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak reset of kick
-XNdis sense kick vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the sense cap within a dip
-
-* level restore
-* High sense rests a diode and a threshold below the rail, so the pull-up is
-* current limited to keep its subthreshold current off the budget.
-XPlimit limit_mid vss vdd vdd sg13_lv_pmos w=0.15u l=40u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ limits the restore current to a few nA
-XPi1 hold sense limit_mid vdd sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ restore pull-up
-XNi1 hold sense vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ short channel, off at low rail leakage
+XNdis sense kick vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties sense within a 5 us dip at 0.5 V
 
 * release delay, rppd 1 MOhm and cap_cmim 1.6 pF, fast discharge
 XPrc rc_top hold vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ charge path to the delay resistor

@@ -55,7 +55,7 @@ def test_ripple_missing_flag_fails(tmp_path):
 DROOP_RAIL = ["vrst rst_n 0 pwl(0 0 3u 0 3.001u 1.08)"]
 
 
-@pytest.mark.parametrize("rise_us, latency_ns", [(5.95, 112), (6.038, 200)])
+@pytest.mark.parametrize("rise_us, latency_ns", [(6.95, 112), (7.038, 200)])
 def test_droop_latency_from_the_droop(tmp_path, rise_us, latency_ns):
     flag = f"vflag flag 0 pwl(0 1 3u 1 3.001u 0 {rise_us}u 0 {rise_us + 0.001}u 0.85)"
     figures, _ = run(tmp_path, "droop_fast.sp", DROOP_RAIL + [flag])
@@ -63,7 +63,7 @@ def test_droop_latency_from_the_droop(tmp_path, rise_us, latency_ns):
 
 
 def test_droop_flag_high_before_fails_the_row(tmp_path):
-    flag = "vflag flag 0 pwl(0 1 5.9u 1 5.901u 0 6.0u 0 6.001u 0.85)"
+    flag = "vflag flag 0 pwl(0 1 6.9u 1 6.901u 0 7.0u 0 7.001u 0.85)"
     figures, _ = run(tmp_path, "droop_fast.sp", DROOP_RAIL + [flag])
     assert figures["latency_ns"] > 1000
 
@@ -94,7 +94,7 @@ def function_stand_in(flag, reset):
     return [".param vdd=1.2", ".csparam corner_vdd = 1.2", rail, *flag, "vrst rst_n 0 pwl(" + reset + ")",
             "bhalf half 0 v = v(vdd) / 2",
             ".subckt monitor",
-            "vhdr hdr_slow_n 0 pwl(0 1.2 7.5u 1.2 7.501u 0 8u 0 8.001u 1.2)",
+            "vhdr hdr_slow_n 0 pwl(0 1.2 9.5u 1.2 9.501u 0 10u 0 10.001u 1.2)",
             "vpor por_n 0 pwl(0 0 4u 0 4.001u 1.2)",
             ".ends", "xdut monitor"]
 
@@ -104,8 +104,8 @@ def function_stand_in(flag, reset):
 GOOD_FLAG = ["braw raw 0 v = v(vdd) < (v(flag) > 0.5 ? 0.98 : 0.96) ? 1 : 0",
              "rfilter raw filtered 40k", "cfilter filtered 0 1p",
              "bflag flag 0 v = v(filtered) > 0.5 ? 1 : 0"]
-GOOD_RESET = ("0 0 5.5u 0 5.501u 1.2 72.2u 1.2 72.201u 0 95u 0 95.001u 1.2 "
-              "98.4u 1.2 98.401u 0 105u 0 105.001u 1.2")
+GOOD_RESET = ("0 0 5.5u 0 5.501u 1.2 73.2u 1.2 73.201u 0 96u 0 96.001u 1.2 "
+              "99.5u 1.2 99.501u 0 106u 0 106.001u 1.2")
 
 
 def test_function_counts_no_failure_on_a_correct_run(tmp_path):
