@@ -130,7 +130,7 @@ while tap <= 8
       end
       let decision = -1
       let decision = v(trip)[length(time) - 1]
-      if decision < 0
+      if decision < -0.5
         let failed = 1
         break
       end

@@ -9,7 +9,7 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 | attenuator | `spice/attenuator.sp` | 24 cap_cmim | exact values from Vth = 0.6·500 fF/C_A, area and edge terms of the kit's model, each segment its own instance |
 | switches | `spice/switches.sp` | about 160 MOS, 3 rppd, 3 cap_cmim | VREF transmission gates with half-size PMOS dummies, RC delays for the release and the break-before-make, the base and the fixed part driven from one split so they move together |
 | comparator | `spice/comparator.sp` | 3 pseudo-NMOS stages | stage 1 input 16/0.5 um, fast headers 1.3/4 um and 0.65/4 um, slow headers 0.4/8 um and 0.2/8 um, 2/1 um auto-zero switch with half-size dummies on both sides |
-| out_latch | `spice/out_latch.sp` | pseudo-NMOS input and a kit flip-flop | the input stage switches 55 to 100 mV below stage 3's auto-zero level (comparator block bench, schematic, four corners), so an unresolved comparator reads as a trip |
+| out_latch | `spice/out_latch.sp` | pseudo-NMOS input, two gain stages, StrongARM stage, NAND set/reset latch | the input stage switches 55 to 100 mV below stage 3's auto-zero level, so an unresolved comparator reads as a trip, and nothing regenerates between `strobe` edges |
 | por | `spice/por.sp` | NMOS diode level chain, rppd and cap_cmim delay, Schmitt | the diode drop stays in the sensing path after release, and the feedback only adds a second chain device |
 | burst_osc | `spice/burst_osc.sp` | five pseudo-NMOS stages | the comparator's slow header (0.2/8 um) and 1 um NMOS inputs, so its period tracks the comparator's slow speed |
 
@@ -29,10 +29,10 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 
 ## Bench conventions
 
-Benches drive the rail through 1 Ohm, `vref` through 5 kOhm, and every logic input through a kit buffer. The drivers and the output loads stand for the tile's logic and run from a supply that follows the rail, so their current is not counted as the monitor's. The threshold and gate-level benches add 1 nF of rail decoupling, which stands for the tile's own and cleared solver stops in the threshold search. The gate-level droop bench behaves differently with 100 pF, and that is not understood yet (see the note on rail decoupling).
+Benches drive the rail through 1 Ohm with 1 nF of decoupling, which stands for the tile's own, from one include (`benches/rail.inc`). `vref` is driven through 5 kOhm and every logic input through a kit buffer. The drivers and the output loads stand for the tile's logic and run from a supply that follows the rail, so their current is not counted as the monitor's. Clocks and modes come from pulse and PWL sources with real edges, and a bench that changes mode passes its two clocks through a kit multiplexer while the fast clock is low.
 
-Threshold benches drive the phases from the bench, with the slow-mode timing of a 200 ns oscillator period. The real oscillator is slower at the slow corners, so the bench's auto-zero and compare times are shorter than the circuit's there. A probe is two conversions at one rail, and the search runs as one transient that pauses after each probe.
+Threshold benches drive the phases from the bench, with the slow-mode timing of a 200 ns oscillator period. Every probe is its own transient from the same mismatch draw, so no run is paused. A fast-mode probe is two conversions, of which the second is read. A slow-mode probe is one burst from the operating point with both headers off, which is the state after a long time between bursts. The probes use trapezoidal integration at reltol 1e-5, which matched gear at reltol 1e-6 at every corner (see the note on the solver's tolerances).
 
-The current, droop and function benches start their clock at 5.2 us, after the power-on reset has released at every corner, because clocking the gate-level logic through the ramp costs most of the run and tests nothing that those rows measure. The function bench runs on the gate-level logic too, because the d_cosim logic stopped ngspice at the power-on reset's release. The reset benches clock the logic from the start.
+The benches around the whole monitor use gear at reltol 1e-3, set once in the bench harness. The function, ripple and reset benches run the logic in d_cosim. The current and droop benches run the synthesised gate netlist, so that the logic's own current and its timing at a 0.85 V rail are real, with short windows. The current, droop and ripple benches start their clock at 6.2 us and the function bench its fast clock at 6.1 us, after the power-on reset has released at every corner (5.4 us at slow_cold on a 1 us ramp), because conversions before that cost run time and test nothing that those rows measure. The reset benches clock the logic from the start.
 
-ngspice often stops these circuits with "timestep too small". Each deck therefore sets its own solver options, which are the ones that ran it through in the cases tried (see the note on solver aborts). No setting was found that avoids the stop in every run.
+The function bench first measures the falling threshold and the release point of code 3 on ramps of 80 mV/us with the circuit's own decisions, in a transient of its own. The checks inside the hysteresis band then place the rail midway between the two, so they hold for any threshold within the specification's 20 mV. Every other check keeps its rail at least 25 mV from the nominal threshold.
