@@ -21,10 +21,10 @@ it was fixed. Rows that a run still misses stand in the pending list with their 
      - A plain RC power-on reset lags a 1 ms ramp by millivolts, so it never asserts and
        ``rst_n`` can be high at 0.7 V.
      - serious
-     - The POR senses the rail through a diode drop, so it releases at a rail level between
-       0.6 and 0.8 V on both ramps. A trip before the first release clears the count.
-     - ``reset_held_*``, ``reset_confirm_*`` (gate-level logic, outputs read as analog nodes,
-       POR release level printed), ``por_block``
+     - The POR senses the rail level, so it releases at a rail level between 0.6 and 0.8 V on
+       both ramps. A trip before the first release clears the count.
+     - ``reset_held_*``, ``reset_confirm_*`` (logic in d_cosim, outputs read as analog nodes,
+       POR release level printed), ``por_release_level`` of ``por_block``
    * - R2
      - After slow to fast at slow_hot, code 0, the first 19 ns auto-zero leaves about 40 mV on
        the top plate, and with the rail inside the hysteresis band ``flag`` rises.
@@ -74,9 +74,9 @@ it was fixed. Rows that a run still misses stand in the pending list with their 
      - The flag path at a 0.85 V rail is never simulated, because d_cosim logic works at any
        rail and the Liberty stops at 1.08 V.
      - serious
-     - The droop, reset and current benches use the synthesised gate netlist at transistor
-       level.
-     - ``droop_fast`` and ``droop_slow`` at slow_cold, code 0
+     - ``droop_fast`` and ``current_fast`` use the synthesised gate netlist at transistor
+       level. The slow-mode benches stopped ngspice on it and use the logic in d_cosim.
+     - ``droop_fast`` at slow_cold, code 0. The logic's own slow-mode current is pending.
    * - R10
      - A POR capacitor left at VDD minus a PMOS threshold keeps the Schmitt's input device
        conducting for as long as the rail is up.
@@ -133,22 +133,23 @@ it was fixed. Rows that a run still misses stand in the pending list with their 
      - A B source that switches ``clk`` between two clocks jumps in zero time, and the
        gate-level function deck stopped 12 ns after the change to slow mode.
      - serious
-     - Benches switch clocks through a kit multiplexer from pulse sources with real edges,
-       with the mode changing while the fast clock is low.
+     - Clocks are pulse trains with real edges and a count of pulses each, in series, and
+       the mode changes while the clock is low.
      - ``function``, ``droop_slow``, ``current_slow``
    * - T5
      - The gate-level logic costs about 150 s a simulated microsecond, so the function deck on
        it could not finish, while the same deck with the logic in d_cosim ran at typ.
      - serious
-     - The function and reset benches use the logic in d_cosim. The gate netlist stays in
-       ``current_*`` and ``droop_*``, with short windows.
-     - ``function_typ``, ``function_all``, ``reset_*``
+     - The function, reset and slow-mode benches use the logic in d_cosim. The gate netlist
+       stays in ``current_fast`` and ``droop_fast``, with short windows.
+     - ``function_typ``, ``function_all``, ``reset_*``, ``droop_slow``, ``current_slow``
    * - T6
      - ``por_block`` at slow_cold gave 1.3 mV of hysteresis, so a slow ramp with ripple at the
        release level can release and assert the POR again and again.
      - serious
-     - See the note on POR hysteresis.
-     - ``por_release_level``, ``por_ripple_release``
+     - A ratioed level detector whose upper device is partly shorted once ``por_n`` is
+       released, which gives 45 to 64 mV of hysteresis.
+     - ``por_hysteresis``, ``por_release_level``, ``por_ripple_release``
    * - T7
      - At the default ``chgtol`` of 10 fC the code-0 threshold moved by +4 mV with gear and
        -5 mV with trapezoidal integration against tighter settings, and reltol 1e-4 alone was

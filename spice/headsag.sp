@@ -13,9 +13,10 @@ adac [d_az d_cmp d_strobe d_hdr_fast_n d_hdr_slow_n d_osc_en
 + [l_az l_cmp l_strobe l_hdr_fast_n l_hdr_slow_n l_osc_en
 + l_seg8 l_seg7 l_seg6 l_seg5 l_seg4 l_seg3 l_seg2 l_seg1 l_flag l_rst_n] logic_out
 .model logic_in adc_bridge(in_low=0.45 in_high=0.45 rise_delay=10p fall_delay=10p)
-* The 100 ps output delay stands for the gates' clock-to-output delay. With none, an output event at
-* the instant of its input crossing stopped ngspice with "timestep too small".
-.model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/headsag_ctrl.vvp"] delay=100p
+* The 1 ns output delay stands for the gates' clock-to-output delay at a low rail. With none, an
+* output event at the instant of its input crossing stopped ngspice, and with 100 ps the end of
+* a slow-mode burst did (reset_slow at typ, 714 us, gear).
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/headsag_ctrl.vvp"] delay=1n
 * The bridges stand for the gates' output stage only: each output then passes a kit buffer.
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 

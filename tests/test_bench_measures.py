@@ -90,11 +90,11 @@ def test_current_before_release_fails_the_row(tmp_path):
 
 def function_stand_in(flag, reset):
     rail = (ROOT / "benches/function.sp").read_text()
-    rail = rail[rail.index("vsup sup 0"):rail.index("* 25 MHz")].replace("vsup sup 0", "vsup vdd 0")
+    rail = rail[rail.index("vbase base 0"):rail.index("* clock")].replace("bsup sup 0", "bsup vdd 0")
     return [".param vdd=1.2", ".csparam corner_vdd = 1.2", rail, *flag, "vrst rst_n 0 pwl(" + reset + ")",
             "bhalf half 0 v = v(vdd) / 2",
             ".subckt monitor",
-            "vhdr hdr_slow_n 0 pwl(0 1.2 9.5u 1.2 9.501u 0 10u 0 10.001u 1.2)",
+            "vhdr hdr_slow_n 0 pwl(0 1.2 11.5u 1.2 11.501u 0 12u 0 12.001u 1.2)",
             "vpor por_n 0 pwl(0 0 4u 0 4.001u 1.2)",
             ".ends", "xdut monitor"]
 
@@ -104,8 +104,8 @@ def function_stand_in(flag, reset):
 GOOD_FLAG = ["braw raw 0 v = v(vdd) < (v(flag) > 0.5 ? 0.98 : 0.96) ? 1 : 0",
              "rfilter raw filtered 40k", "cfilter filtered 0 1p",
              "bflag flag 0 v = v(filtered) > 0.5 ? 1 : 0"]
-GOOD_RESET = ("0 0 5.5u 0 5.501u 1.2 73.2u 1.2 73.201u 0 96u 0 96.001u 1.2 "
-              "99.5u 1.2 99.501u 0 106u 0 106.001u 1.2")
+GOOD_RESET = ("0 0 5.5u 0 5.501u 1.2 75.6u 1.2 75.601u 0 99u 0 99.001u 1.2 "
+              "102u 1.2 102.001u 0 110u 0 110.001u 1.2")
 
 
 def test_function_counts_no_failure_on_a_correct_run(tmp_path):
@@ -122,7 +122,7 @@ def test_function_measures_the_thresholds_from_the_flag(tmp_path):
 
 def test_function_counts_a_flag_stuck_high(tmp_path):
     figures, _ = run(tmp_path, "function.sp", function_stand_in(["vflag flag 0 1"], GOOD_RESET))
-    assert figures["failures"] == 10
+    assert figures["failures"] == 9
 
 
 def test_function_counts_a_reset_that_never_asserts_again(tmp_path):

@@ -33,6 +33,6 @@ Benches drive the rail through 1 Ohm with 1 nF of decoupling, which stands for t
 
 Threshold benches drive the phases from the bench, with the slow-mode timing of a 200 ns oscillator period. Every probe is its own transient from the same mismatch draw, so no run is paused. A fast-mode probe is two conversions, of which the second is read. A slow-mode probe is one burst from the operating point with both headers off, which is the state after a long time between bursts. The probes use trapezoidal integration at reltol 1e-5, which matched gear at reltol 1e-6 at every corner (see the note on the solver's tolerances).
 
-The benches around the whole monitor use gear at reltol 1e-3, set once in the bench harness. The function, ripple and reset benches run the logic in d_cosim. The current and droop benches run the synthesised gate netlist, so that the logic's own current and its timing at a 0.85 V rail are real, with short windows. The current, droop and ripple benches start their clock at 6.2 us and the function bench its fast clock at 6.1 us, after the power-on reset has released at every corner (5.4 us at slow_cold on a 1 us ramp), because conversions before that cost run time and test nothing that those rows measure. The reset benches clock the logic from the start.
+The benches around the whole monitor use gear at reltol 1e-3, set once in the bench harness. The function, ripple, reset and slow-mode droop and current benches run the logic in d_cosim, with a 1 ns output delay that stands for the gates' clock-to-output delay. `droop_fast` and `current_fast` run the synthesised gate netlist, so that the logic's own fast-mode current and its timing at a 0.85 V rail are real, with short windows. The gate netlist stopped ngspice in every slow-mode run tried (see the note on gate-level slow-mode benches). The current, droop and ripple benches start their clock at 6.2 us and the function bench its fast clock at 6.12 us, after the power-on reset has released at every corner (5.4 us at slow_cold on a 1 us ramp), because conversions before that cost run time and test nothing that those rows measure. The reset benches clock the logic from the start.
 
-The function bench first measures the falling threshold and the release point of code 3 on ramps of 80 mV/us with the circuit's own decisions, in a transient of its own. The checks inside the hysteresis band then place the rail midway between the two, so they hold for any threshold within the specification's 20 mV. Every other check keeps its rail at least 25 mV from the nominal threshold.
+The function bench first measures the falling threshold and the release point of code 3 on ramps of 80 mV/us with the circuit's own decisions. Two sample-and-hold nodes of the bench keep the rail at the flag edges, and the checks inside the hysteresis band then place the rail midway between them, so they hold for any threshold within the specification's 20 mV. It is one transient, because the logic in d_cosim runs once in an ngspice process (see the note on the function bench in one transient). Every other check keeps its rail at least 25 mV from the nominal threshold.
