@@ -25,8 +25,20 @@ set num_threads=1
 tran 20n 130.5u
 meas tran released find v(rst_n) at=40.5u
 meas tran flag_before max v(flag) from=7.1u to=40.5u
-meas tran flagged when v(flag)=0.425 rise=1 td=40.5176u
+* The last rise counts, and flag and rst_n must both be high at the end, so a glitch of the
+* output buffer on the droop or a reset by the power-on reset is not taken for a flag.
+meas tran flagged when v(flag)=0.425 rise=last td=40.5176u
+meas tran flag_end find v(flag) at=130.4u
+meas tran released_end find v(rst_n) at=130.4u
 let latency_us = (flagged - 40.5176u) * 1e6
+if flag_end < 0.425
+  echo "flag not high at the end"
+  let latency_us = 1e6
+end
+if released_end < 0.425
+  echo "rst_n asserted after the droop"
+  let latency_us = 1e6
+end
 if released < 0.5
   echo "rst_n not released before the droop"
   let latency_us = 1e6

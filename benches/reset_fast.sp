@@ -2,6 +2,8 @@ Reset on a 10 us ramp, fast mode, code 0, logic in d_cosim
 
 .include $ROOT/spice/headsag.sp
 
+* The run goes on 6 us after the ramp, because the power-on reset releases up to 6 us after the
+* rail reaches its level at the slow corners.
 vsup sup 0 pwl(0 0 10u {vdd})
 vclk clk_src 0 pulse(0 1.4 0 100p 100p 19.9n 40n)
 vmode mode_src 0 dc 1.4
@@ -16,7 +18,7 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 
 .control
 set num_threads=1
-tran 2n 10u
+tran 2n 16u
 .include $ROOT/benches/reset_measure.inc
 .endc
 .end

@@ -10,6 +10,9 @@ vthr1 thr1_src 0 dc 0
 vthr0 thr0_src 0 dc 0
 
 .include $ROOT/benches/monitor_harness.inc
+* Trapezoidal integration here: with gear the end of a slow-mode burst stopped ngspice at
+* slow_hot (see the note on the d_cosim output).
+.option method=trap
 
 xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 .save v(vdd) v(half) v(rst_n) v(xdut.por_n) v(xdut.cmp)

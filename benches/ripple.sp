@@ -3,15 +3,15 @@ False flags with 40 mV p-p 97 MHz ripple, 70 mV above the lowest and the highest
 .include $ROOT/spice/headsag.sp
 
 * 100 fast cycles at code 0 on 0.97 V, then 100 at code 7 on 1.11 V, ripple throughout
-vrail rail_dc 0 pwl(0 0 1u 0.97 10.71u 0.97 10.81u 1.11)
+vrail rail_dc 0 pwl(0 0 1u 0.97 11.71u 0.97 11.81u 1.11)
 vripple sup rail_dc pulse(-0.02 0.02 0 100p 100p 5.0547n 10.3093n)
-* The clock starts at 6.2 us, once the power-on reset has released at every corner, so that no
-* conversion runs before the window.
-vclk clk_src 0 pulse(0 1.4 6.2u 100p 100p 19.9n 40n)
+* The clock starts at 7.2 us, once the power-on reset has released at every corner on this lower
+* rail, so that no conversion runs before the window.
+vclk clk_src 0 pulse(0 1.4 7.2u 100p 100p 19.9n 40n)
 vmode mode_src 0 dc 1.4
-vthr2 thr2_src 0 pwl(0 0 10.72u 0 10.7201u 1.4)
-vthr1 thr1_src 0 pwl(0 0 10.72u 0 10.7201u 1.4)
-vthr0 thr0_src 0 pwl(0 0 10.72u 0 10.7201u 1.4)
+vthr2 thr2_src 0 pwl(0 0 11.72u 0 11.7201u 1.4)
+vthr1 thr1_src 0 pwl(0 0 11.72u 0 11.7201u 1.4)
+vthr0 thr0_src 0 pwl(0 0 11.72u 0 11.7201u 1.4)
 
 .include $ROOT/benches/monitor_harness.inc
 
@@ -20,14 +20,14 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 
 .control
 set num_threads=1
-tran 1n 14.82u
-meas tran released find v(rst_n) at=6.7u
-meas tran flag_start find v(flag) at=6.7u
+tran 1n 15.82u
+meas tran released find v(rst_n) at=7.7u
+meas tran flag_start find v(flag) at=7.7u
 let high = v(flag) gt v(half)
 let n = length(high)
 let rises = high[1,n-1] gt high[0,n-2]
 let stamp = time[1,n-1]
-let inside = stamp ge 6.7u
+let inside = stamp ge 7.7u
 let false_flags = mean(rises * inside) * (n - 1)
 if flag_start > 0.485
   echo "flag high at the start of the window"

@@ -31,7 +31,7 @@ RIPPLE_RAIL = ["vdd vdd 0 1.0", "bhalf half 0 v = v(vdd) / 2", "vrst rst_n 0 pwl
 
 
 def test_ripple_counts_each_flag_assertion(tmp_path):
-    figures, _ = run(tmp_path, "ripple.sp", RIPPLE_RAIL + [flag_pulses(7, 9.5, 11)])
+    figures, _ = run(tmp_path, "ripple.sp", RIPPLE_RAIL + [flag_pulses(8, 9.5, 11)])
     assert figures["false_flags"] == 3
 
 
