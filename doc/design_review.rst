@@ -173,3 +173,11 @@ it was fixed. Rows that a run still misses stand in the pending list with their 
      - Threshold windows after code 0 follow the previous tap, slow probes are one burst,
        conversions before the window are left out, and quiet spans take long steps.
      - CPU time of the clean-clone CI run with each bench's share, in the README
+   * - T10
+     - At fast_cold a 1 ns droop from 1.32 V to 0.85 V, long after the POR's release, turns
+       on its dip kick, so the monitor resets instead of flagging, and a bench that read the
+       first ``flag`` edge counted that as a 57 ns detection.
+     - serious
+     - None yet. The slow-mode droop bench now takes the last ``flag`` edge and requires
+       ``flag`` and ``rst_n`` high at the end, so the row fails there.
+     - ``droop_slow`` at fast_cold, pending

@@ -135,3 +135,25 @@ def test_function_without_flag_fails(tmp_path):
     figures, log = run(tmp_path, "function.sp", function_stand_in([], GOOD_RESET))
     assert "rror" in log
     assert figures.get("failures", 1) > 0
+
+
+SLOW_RESET = "vrst rst_n 0 pwl(0 0 7u 0 7.001u 1.08)"
+
+
+def test_droop_slow_takes_the_last_flag_edge(tmp_path):
+    flag = "vflag flag 0 pwl(0 0 40.6u 0 40.601u 0.85 40.65u 0.85 40.651u 0 128.1u 0 128.101u 0.85)"
+    figures, _ = run(tmp_path, "droop_slow.sp", [SLOW_RESET, flag])
+    assert figures["latency_us"] == pytest.approx(128.1 - 40.5176, abs=0.05)
+
+
+def test_droop_slow_reset_after_the_droop_fails(tmp_path):
+    flag = "vflag flag 0 pwl(0 0 41u 0 41.001u 0.85)"
+    reset = "vrst rst_n 0 pwl(0 0 7u 0 7.001u 1.08 41u 1.08 41.001u 0)"
+    figures, _ = run(tmp_path, "droop_slow.sp", [reset, flag])
+    assert figures["latency_us"] > 1000
+
+
+def test_droop_slow_flag_not_held_fails(tmp_path):
+    flag = "vflag flag 0 pwl(0 0 60u 0 60.001u 0.85 61u 0.85 61.001u 0)"
+    figures, _ = run(tmp_path, "droop_slow.sp", [SLOW_RESET, flag])
+    assert figures["latency_us"] > 1000

@@ -18,38 +18,47 @@ Headsag is a sampled brown-out and supply monitor for the 1.2 V core rail of a p
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-19, on the schematic with estimated wire loads (no block is drawn yet). That run's pending list was written before it and was then corrected from its report. Three changes came after it: the function bench's rail now follows the corner supply (at typ its deck is unchanged), the start-up bench declares that its figure is printed in mV, and the reset figures ignore crossings below a 0.3 V rail. The second makes the start-up row pass on the same figures. The other two leave their rows unmet, because those runs stop in ngspice. Rows that are not met stand in `signoff/pending` with their reasons, and the sign-off verdict is SIGNOFF OPEN, which is not a sign-off.
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-20, of commit daa7573, on the schematic with estimated wire loads (no block is drawn yet). Four benches were changed after that run, and each changed bench was then run again alone at the corners that it had missed, or at all four, with `signoff sim` (schematic). The last column says which. Rows that are not met stand in `signoff/pending` with their figures and causes, and the verdict is SIGNOFF OPEN, which is not a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples.
 
-| Row | Limit | Result (schematic) |
-|---|---|---|
-| Phase margin of each auto-zero loop, both modes | at least 45 deg | 98.0 to 132.0 deg, met at every corner |
-| First-stage self-bias error after enable, both modes | at most 1 mV | 0.0001 to 0.0005 mV at every corner |
-| Supply current, fast mode, 1.2 V 27 C | at most 90 uA | 46.8 uA at typ; the other corners stop in ngspice |
-| Droop flagged, fast mode | at most 200 ns | 123.4 ns at slow_hot; typ does not release rst_n, two corners stop |
-| Ripple, false flags | 0 | 0 at slow_hot; three corners stop in ngspice |
-| Threshold error, both modes | within 20 mV | not measured: most runs stop in ngspice (see below) |
-| Hysteresis, both modes | 10 to 30 mV | not measured: most runs stop in ngspice |
-| Droop flagged, slow mode | at most 150 us | not measured: every corner stops |
-| Reset held and confirmations, both ramps | held, at least 2 | not measured: runs stop or find no crossing |
-| Supply current, slow mode | at most 2 uA | not measured: every corner stops |
-| Whole monitor, typical and every corner | 0 failures | not measured: stops at 8.1 us at typ |
-| Model, logic bench, reset test, flow | | not built yet |
+| Row | Limit | Result (schematic) | Run |
+|---|---|---|---|
+| Threshold error, fast mode, codes 0 to 7 | within 20 mV | -11.8 to 0.0 mV at typ, -5.7 to +2.3 mV at fast_cold, -20.2 to -4.6 mV at slow_hot, -26.0 to -1.0 mV at slow_cold (seven samples), so codes 0 and 1 miss at both slow corners | CI |
+| Threshold error, slow mode, codes 0 to 7 | within 20 mV | -1.4 to +5.1 mV at every corner (seven samples at slow_cold) | CI |
+| Hysteresis, fast and slow mode | 10 to 30 mV | 19.75 to 26.25 mV and 19.75 to 20.75 mV | CI |
+| Droop flagged, fast mode | at most 200 ns | 122.9 to 123.4 ns at typ, slow_hot and fast_cold, not flagged by 7.1 us at slow_cold | CI |
+| Droop flagged, slow mode | at most 150 us | 88.6 us at typ, slow_hot and slow_cold; at fast_cold the POR resets the monitor on the droop | the bench alone, all four corners |
+| Ripple, false flags | 0 | 0 at every corner | the bench alone, all four corners |
+| Reset held and confirmations, 10 us ramp | held, at least 2 | held, 2 at every corner | the bench alone, all four corners |
+| Reset held and confirmations, 1 ms ramp | held, at least 2 | held, 2 or 3 at every corner | the bench alone, all four corners |
+| Supply current, fast mode, 1.2 V 27 C | at most 90 uA | 44.8 to 50.8 uA | CI |
+| Supply current, slow mode, 1.2 V 27 C | at most 2 uA | 0.39 to 0.50 uA, without the logic's own current | CI |
+| Whole monitor, typical | 0 failures | 0 | CI |
+| Whole monitor, every corner | 0 failures | 0 at typ and fast_cold, 4 at slow_hot, 2 at slow_cold | CI |
+| Phase margin of each auto-zero loop | at least 45 deg | 98.0 to 132.0 deg | CI |
+| First-stage self-bias error after enable | at most 1 mV | 0.0005 mV at most | CI |
+| Model, logic bench, reset test, flow | | not built yet | |
 
-The project's own rows from the architecture's budgets and the design review were met on the schematic at every corner where they apply: comparator resolution 6.6 ns at slow_cold and 0.88 V (budget 15 ns), alpha at most 0.118 (budget 0.25), auto-zero settling at most 0.64 mV, an unresolved comparator latched as a trip in both modes, plate settling at most 8.0 ns, non-overlap at least 0.506 ns, and the oscillator period at 0.88 V at most 493 ns. The POR's release level misses its budget at typ and fast_cold (0.565 V against 0.6 V).
+The project's own rows were met at every corner in the same run: comparator resolution 6.6 ns at slow_cold and 0.88 V (budget 15 ns), alpha at most 0.118 (budget 0.25), auto-zero settling at most 0.64 mV, an unresolved comparator latched as a trip in both modes, plate settling at most 8.0 ns, non-overlap at least 0.506 ns, the oscillator period at 0.88 V at most 493 ns, and the POR released at 0.619 to 0.770 V with 45 to 64 mV of hysteresis, once only under 97 MHz ripple, after dips to 0.4 V and 0.5 V, and 2.7 to 6.0 us after reaching its level.
 
-Most benches stop with "timestep too small" in ngspice. In the threshold searches the stop follows the kit flip-flop in `out_latch`: with an XSPICE flip-flop in its place the search at typ finishes with errors of -9.1 to -2.4 mV and hysteresis of 18.9 to 23.4 mV (diagnostic run, not a sign-off figure). The design notes in `doc/notes/` record what was tried.
+The fast-mode thresholds sit 10 to 17 mV lower than the slow-mode ones at the slow corners, which is the main open item. The whole-monitor failures at the slow corners follow from it and from the bench's timing (see the pending list). One sample of each threshold bench at slow_cold gave no figure, because a probe's operating point did not converge (see the note on that probe).
 
 ## Run time
 
-| Item | CPU time | Source |
+| Bench | Runs | Share of the run time |
 |---|---|---|
-| One fast conversion, threshold bench (array, switches, comparator, latch) | about 2 s | `signoff sim ... thr_fast --corner typ`, probes of two conversions |
-| One fast conversion, whole monitor with the logic in d_cosim | about 1.6 s | bench copy of `function` at typ, 40 s a microsecond |
-| One fast conversion, whole monitor with gate-level logic | about 6 s | bench copy of `current_fast` at typ, 150 s a microsecond |
-| One slow burst, threshold bench | about 9 s | finished `thr_slow` runs at slow_hot, about 15 minutes for 50 probes of two bursts |
-| Whole CI on 8 cores | 44 min wall, 289 min CPU | `.ci/run` on a clean clone |
+| thr_fast | 32 | 199 min |
+| thr_slow | 32 | 106 min |
+| ripple | 4 | 89 min |
+| function | 4 | 47 min |
+| current_fast | 4 | 29 min |
+| droop_fast | 4 | 25 min |
+| reset_fast | 4 | 14 min |
+| reset_slow | 4 | 12 min |
+| droop_slow | 4 | 11 min |
+| current_slow | 4 | 9 min |
+| block benches, stability, start-up | 28 | 11 min |
 
-CI runs longer than the 30 minutes aimed at. The runs that stop in ngspice end early, so a CI in which every run finishes will take longer still, and the threshold searches and the gate-level benches are the ones to trim next.
+The shares are the wall times of each run folder of that CI run, added up. The whole `.ci/run` took 74 minutes on 8 cores and 527 CPU-minutes (user and system time of the run and its children). That is above the 480 CPU-minute ceiling as well as the 240 aimed at, so it is not met. The changes after that run add to it, since `reset_fast` now runs 6 us past its ramp (15 CPU-minutes at typ when run alone, against 2 in that run). The last 15 minutes of that run shared the machine with the single-bench runs named above, which lengthens the shares of ripple, function and current_fast but not the CPU total by much. The threshold searches at the slow corners (up to 10 minutes a run at slow_cold) and the ripple bench are the ones to trim next, without removing a probe's accuracy.
 
 ## Use
 
