@@ -56,8 +56,8 @@ set num_threads=1
 * code k. Tap 0 searches +-16 mV in 6 probes, every later tap +-2 mV around the last error in
 * 3 probes, which leaves 0.5 mV. A result on a window's edge moves the search to the next wider
 * window (+-16 mV, then +-128 mV in 9 probes).
-* A probe whose transient stops is run once more on half the longest step. A second stop ends
-* the search, and no figure is printed.
+* A probe whose transient stops, or whose operating point fails, is run once more on half the
+* longest step. A second stop ends the search, and no figure is printed.
 let found = vector(9)
 let tap = 0
 let offset = 0
@@ -110,6 +110,7 @@ while tap <= 8
       let done = 0
       while done = 0
         destroy all
+        let t_end = 0
         tran $&t_step $&t_probe 0 $&step_limit
         let attempt = attempt + 1
         let t_end = time[length(time) - 1]
