@@ -22,7 +22,7 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 
 | Row | Limit | Result (schematic) | Run |
 |---|---|---|---|
-| Threshold error, fast mode, codes 0 to 7 | within 20 mV | -11.8 to 0.0 mV at typ, -5.7 to +2.3 mV at fast_cold, -20.2 to -4.6 mV at slow_hot, -26.0 to -1.0 mV at slow_cold (seven samples), so codes 0 and 1 miss at both slow corners | CI |
+| Threshold error, fast mode, codes 0 to 7 | within 20 mV | -11.8 to 0.0 mV at typ, -5.7 to +2.3 mV at fast_cold, -20.2 to -4.6 mV at slow_hot, -25.6 to -0.7 mV at slow_cold, so code 0 misses at both slow corners and code 1 reaches -20.0 mV at slow_hot | CI, slow_cold again alone |
 | Threshold error, slow mode, codes 0 to 7 | within 20 mV | -1.4 to +5.1 mV at every corner (seven samples at slow_cold) | CI |
 | Hysteresis, fast and slow mode | 10 to 30 mV | 19.75 to 26.25 mV and 19.75 to 20.75 mV | CI |
 | Droop flagged, fast mode | at most 200 ns | 122.9 to 123.4 ns at typ, slow_hot and fast_cold, not flagged by 7.1 us at slow_cold | CI |
@@ -40,7 +40,7 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 
 The project's own rows were met at every corner in the same run: comparator resolution 6.6 ns at slow_cold and 0.88 V (budget 15 ns), alpha at most 0.118 (budget 0.25), auto-zero settling at most 0.64 mV, an unresolved comparator latched as a trip in both modes, plate settling at most 8.0 ns, non-overlap at least 0.506 ns, the oscillator period at 0.88 V at most 493 ns, and the POR released at 0.619 to 0.770 V with 45 to 64 mV of hysteresis, once only under 97 MHz ripple, after dips to 0.4 V and 0.5 V, and 2.7 to 6.0 us after reaching its level.
 
-The fast-mode thresholds sit 10 to 17 mV lower than the slow-mode ones at the slow corners, which is the main open item. The whole-monitor failures at the slow corners follow from it and from the bench's timing (see the pending list). One sample of each threshold bench at slow_cold gave no figure, because a probe's operating point did not converge (see the note on that probe).
+The fast-mode thresholds sit 10 to 17 mV lower than the slow-mode ones at the slow corners, which is the main open item. The whole-monitor failures at the slow corners follow from it and from the bench's timing (see the pending list). One sample of each threshold bench at slow_cold gave no figure in the CI run, because a probe's operating point did not converge. The search now retries such a probe, and in a rerun of `thr_fast` at slow_cold the retry converged and the sample gave its figures, but the ngspice error of the first attempt still voids that run for the sign-off (see the note on that probe).
 
 ## Run time
 
