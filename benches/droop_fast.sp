@@ -15,15 +15,22 @@ vthr0 thr0_src 0 dc 0
 .include $ROOT/benches/monitor_harness.inc
 
 xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
-.save v(vdd) v(flag) v(rst_n)
+.save v(vdd) v(flag) v(rst_n) v(xdut.por_n)
 
 .control
 set num_threads=1
 tran 2n 7.1u
+* a measure that finds no event leaves a value that fails
+let flagged = 1
 meas tran released find v(rst_n) at=6.83u
 meas tran flag_before find v(flag) at=6.83u
 meas tran flagged when v(flag)=0.425 rise=1 td=6.838u
+meas tran released_end find v(rst_n) at=7.09u
 let latency_ns = (flagged - 6.838u) * 1e9
+if released_end < 0.425
+  echo "rst_n asserted after the droop"
+  let latency_ns = 1e6
+end
 if released < 0.5
   echo "rst_n not released before the droop"
   let latency_ns = 1e6

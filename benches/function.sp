@@ -11,7 +11,7 @@ Whole monitor on transistors, code 3 (falling 0.96 V, release 0.98 V), logic in 
 * d_cosim runs once in an ngspice process.
 vbase base 0 pwl(0 0 1u 1.01 6.6u 1.01 7.6u 0.93 7.65u 0.93 8.65u 1.01 8.7u 1.01 8.701u {vdd}
 + 9.4u {vdd} 9.401u 0.91 9.7u 0.91 9.701u {vdd} 75.5u {vdd} 75.6u 0.4 95.5u 0.4 95.6u {vdd}
-+ 101.8u {vdd} 101.9u 0.5 106.8u 0.5 106.9u {vdd})
++ 103.56u {vdd} 103.66u 0.5 108.56u 0.5 108.66u {vdd})
 vband band 0 pwl(0 0 9u 0 9.001u 1 9.4u 1 9.401u 0 9.9u 0 9.901u 1 75.1u 1 75.101u 0)
 vspike spike 0 pwl(0 0 9.0201u 0 9.0211u 1 9.0391u 1 9.0401u 0)
 vfall_window fall_window 0 pwl(0 0 6.6u 0 6.601u 1 7.65u 1 7.651u 0)
@@ -26,23 +26,26 @@ rrelease_hold held_release 0 1T
 * mid-band, and 10 mV below the falling threshold for the spike. The rail is read at the flag
 * edge, which comes two conversions after the first decision, so the rail at that decision is
 * 8 mV off on a ramp of 80 mV/us. The two corrections cancel in the mid-band.
+bmid mid 0 v = (v(held_fall) + v(held_release)) / 2
 bsup sup 0 v = v(base) * (1 - v(band))
-+ + v(band) * ((v(held_fall) + v(held_release)) / 2 + v(spike) * (v(held_fall) + 0.008 - 0.01 - (v(held_fall) + v(held_release)) / 2))
++ + v(band) * (v(mid) + v(spike) * (v(held_fall) + 0.008 - 0.01 - v(mid)))
 
 * clock
 * Power-up is in slow mode with no clock edge yet, and fast mode starts at 6.105 us, once the
 * power-on reset has released at every corner. The clock is a chain of pulse trains in series,
 * each with its own count, so no edge runs where nothing needs it: 25 MHz in each fast span
 * and three 32.768 kHz edges in the slow span inside the band. Slow spans are 9.945 to
-* 74.545 us (three bursts, two clock periods, inside the band), 75.185 to 100.825 us (dip to
-* 0.4 V) and 101.545 to 112.025 us (dip to 0.5 V). The mode changes while the clock is low.
+* 74.545 us (three bursts, two clock periods, inside the band), 75.185 to 102.6 us (dip to
+* 0.4 V) and 103.32 to 115.665 us (dip to 0.5 V). The mode changes while the clock is low.
+* Each fast span after a dip starts 7 us after the rail is back, past the power-on reset's
+* delay of up to 6 us at the slow corners.
 vclk1 clk_a 0 pulse(0 1.4 6.12u 100p 100p 19.9n 40n 96)
 vclk2 clk_b clk_a pulse(0 1.4 10u 100p 100p 2u 30.5176u 3)
 vclk3 clk_c clk_b pulse(0 1.4 74.56u 100p 100p 19.9n 40n 16)
-vclk4 clk_d clk_c pulse(0 1.4 100.84u 100p 100p 19.9n 40n 18)
-vclk5 clk_src clk_d pulse(0 1.4 112.04u 100p 100p 19.9n 40n 17)
+vclk4 clk_d clk_c pulse(0 1.4 102.615u 100p 100p 19.9n 40n 18)
+vclk5 clk_src clk_d pulse(0 1.4 115.68u 100p 100p 19.9n 40n 17)
 vmode mode_src 0 pwl(0 0 6.105u 0 6.1051u 1.4 9.945u 1.4 9.9451u 0 74.545u 0 74.5451u 1.4
-+ 75.185u 1.4 75.1851u 0 100.825u 0 100.8251u 1.4 101.545u 1.4 101.5451u 0 112.025u 0 112.0251u 1.4)
++ 75.185u 1.4 75.1851u 0 102.6u 0 102.6001u 1.4 103.32u 1.4 103.3201u 0 115.665u 0 115.6651u 1.4)
 vthr2 thr2_src 0 dc 0
 vthr1 thr1_src 0 dc 1.4
 vthr0 thr0_src 0 dc 1.4
@@ -55,7 +58,7 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 
 .control
 set num_threads=1
-tran 10n 112.7u 0 50n
+tran 10n 116.34u 0 50n
 
 * each measure starts from a value that fails its check, so a measure that finds no event fails
 let t_fall = 10
@@ -66,6 +69,7 @@ let rail_07 = 10
 let por_a = 10
 let rst_a1 = 10
 let rst_a2 = -1
+let half_a2 = 10
 let flag_a2 = 10
 let flag_b = 10
 let flag_c = -1
@@ -94,6 +98,7 @@ meas tran por_a when v(xdut.por_n)=v(half) rise=1 td=$&rail_07
 let gap = v(rst_n) - v(half)
 meas tran rst_a1 max gap from=$&rail_07 to=$&por_a
 meas tran rst_a2 find v(rst_n) at=6.95u
+meas tran half_a2 find v(half) at=6.95u
 meas tran flag_a2 find v(flag) at=6.95u
 * one conversion below the falling threshold inside the band must not raise flag
 meas tran flag_b max v(flag) from=9.0u to=9.39u
@@ -106,12 +111,12 @@ meas tran flag_e max v(flag) from=10.0u to=74.54u
 meas tran flag_f max v(flag) from=74.55u to=75.09u
 * dip to 0.4 V: reset asserts, then releases with flag low
 meas tran rst_h1 find v(rst_n) at=95.4u
-meas tran rst_h2 find v(rst_n) at=101.5u
-meas tran flag_h2 find v(flag) at=101.5u
+meas tran rst_h2 find v(rst_n) at=103.27u
+meas tran flag_h2 find v(flag) at=103.27u
 * dip to 0.5 V: reset asserts, then releases with flag low
-meas tran rst_g1 find v(rst_n) at=106.7u
-meas tran rst_g2 find v(rst_n) at=112.65u
-meas tran flag_g2 find v(flag) at=112.65u
+meas tran rst_g1 find v(rst_n) at=108.46u
+meas tran rst_g2 find v(rst_n) at=116.29u
+meas tran flag_g2 find v(flag) at=116.29u
 
 let failures = 0
 let mid = (falling + release) / 2
@@ -132,11 +137,11 @@ if rst_a1 > 0
   echo "failed: rst_n high between 0.7 V and the power-on reset's release"
   let failures = failures + 1
 end
-if rst_a2 < 0.505
+if rst_a2 < half_a2
   echo "failed: rst_n not released after the ramp"
   let failures = failures + 1
 end
-if flag_a2 > 0.505
+if flag_a2 > half_a2
   echo "failed: flag high after the ramp"
   let failures = failures + 1
 end

@@ -4,12 +4,14 @@
 * power-on reset cleared and the rail reached 0.895 V, and before rst_n rose. The 25 mV keep both
 * figures right for any release point within the specification's 20 mV.
 * Crossings of half the rail count only once the rail has passed 0.3 V, because both start
-* near 0 V and cross on noise.
+* near 0 V and cross on noise. The release of rst_n counts from 0.7 V, where held starts: below
+* the logic's input threshold no clock edge has reset the logic yet, and its undefined rst_n
+* crossed half the rail just above 0.3 V at slow_cold.
 meas tran rail_03 when v(vdd)=0.3 rise=1
 meas tran rail_07 when v(vdd)=0.7 rise=1
 meas tran rail_release when v(vdd)=0.895 rise=1
 meas tran por_cleared when v(xdut.por_n)=v(half) rise=1 td=$&rail_03
-meas tran reset_released when v(rst_n)=v(half) rise=1 td=$&rail_03
+meas tran reset_released when v(rst_n)=v(half) rise=1 td=$&rail_07
 meas tran por_release_v find v(vdd) at=por_cleared
 let gap = v(rst_n) - v(half)
 let stamp = time

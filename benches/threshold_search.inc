@@ -9,7 +9,10 @@ vsup sup 0 dc 0.9
 vvref vref_src 0 {vref}
 rvref vref_src vref 5k
 
-* controller through kit buffers
+* controller
+* Lines that move during a probe pass kit buffers, for real edges and drive. The segment
+* selects and por_n hold still through a probe, so each is a level at the rail or VSS behind
+* about a kit buffer's output resistance, which saves nine buffers' devices on every step.
 vpor por_src 0 dc 1.4
 vs1 seg_src1 0 dc 0
 vs2 seg_src2 0 dc 0
@@ -24,15 +27,24 @@ xbcmp cmp cmp_src vdd 0 sg13g2_buf_2
 xbst strobe strobe_src vdd 0 sg13g2_buf_1
 xbhf hdr_fast_n hdr_fast_src vdd 0 sg13g2_buf_1
 xbhs hdr_slow_n hdr_slow_src vdd 0 sg13g2_buf_1
-xbpor por_n por_src vdd 0 sg13g2_buf_1
-xbs1 seg1 seg_src1 vdd 0 sg13g2_buf_1
-xbs2 seg2 seg_src2 vdd 0 sg13g2_buf_1
-xbs3 seg3 seg_src3 vdd 0 sg13g2_buf_1
-xbs4 seg4 seg_src4 vdd 0 sg13g2_buf_1
-xbs5 seg5 seg_src5 vdd 0 sg13g2_buf_1
-xbs6 seg6 seg_src6 vdd 0 sg13g2_buf_1
-xbs7 seg7 seg_src7 vdd 0 sg13g2_buf_1
-xbs8 seg8 seg_src8 vdd 0 sg13g2_buf_1
+bpor por_level 0 v = v(vdd) * v(por_src) / 1.4
+rpor por_level por_n 3k
+bs1 seg_level1 0 v = v(vdd) * v(seg_src1) / 1.4
+rs1 seg_level1 seg1 3k
+bs2 seg_level2 0 v = v(vdd) * v(seg_src2) / 1.4
+rs2 seg_level2 seg2 3k
+bs3 seg_level3 0 v = v(vdd) * v(seg_src3) / 1.4
+rs3 seg_level3 seg3 3k
+bs4 seg_level4 0 v = v(vdd) * v(seg_src4) / 1.4
+rs4 seg_level4 seg4 3k
+bs5 seg_level5 0 v = v(vdd) * v(seg_src5) / 1.4
+rs5 seg_level5 seg5 3k
+bs6 seg_level6 0 v = v(vdd) * v(seg_src6) / 1.4
+rs6 seg_level6 seg6 3k
+bs7 seg_level7 0 v = v(vdd) * v(seg_src7) / 1.4
+rs7 seg_level7 seg7 3k
+bs8 seg_level8 0 v = v(vdd) * v(seg_src8) / 1.4
+rs8 seg_level8 seg8 3k
 
 * blocks under test
 xsw az cmp seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8
@@ -42,7 +54,7 @@ xcmp top cmp_out az hdr_fast_n hdr_slow_n vdd 0 comparator
 xlat cmp_out strobe por_n hdr_fast_n hdr_slow_n trip vdd 0 out_latch
 xload trip_load trip vdd 0 sg13g2_inv_1
 
-.option method=trap reltol=1e-5
+.option method=trap reltol=1e-5 noopiter
 .save v(trip)
 
 .control
@@ -53,14 +65,24 @@ set num_threads=1
 * rail, as in the circuit. No run is paused, because ngspice fails soon after a resume here.
 * Taps 0 to 8: tap k puts segments 1 to k on VSS, so its trip point is 0.90 + 0.02 k V.
 * Taps 0 to 7 are the falling thresholds of codes 0 to 7, and tap k + 1 is the release point of
-* code k. Tap 0 searches +-16 mV in 6 probes, every later tap +-2 mV around the last error in
-* 3 probes, which leaves 0.5 mV. A result on a window's edge moves the search to the next wider
-* window (+-16 mV, then +-128 mV in 9 probes).
+* code k. Windows are +-2, +-8, +-32 and +-128 mV, bisected in 3, 5, 7 and 9 probes down to
+* 0.5 mV. Tap 0 starts at +-32 mV around nominal, tap 1 at +-8 mV around tap 0's error, and
+* every later tap at +-2 mV around the error that the last two taps' trend gives, on a 0.5 mV
+* grid. A result on a window's edge moves the search to the next wider window, and +-128 mV is
+* centred on nominal.
+* The operating point goes straight to gmin stepping (noopiter). A first Newton attempt failed
+* at every probe and, at slow_cold, left some probes with no operating point at all.
 * A probe whose transient stops, or whose operating point fails, is run once more on half the
 * longest step. A second stop ends the search, and no figure is printed.
 let found = vector(9)
+let windows = vector(4)
+let windows[0] = 0.002
+let windows[1] = 0.008
+let windows[2] = 0.032
+let windows[3] = 0.128
 let tap = 0
 let offset = 0
+let trend = 0
 let failed = 0
 let probes_run = 0
 let t_end = 0
@@ -79,28 +101,23 @@ while tap <= 8
   end
 
   let nominal = 0.9 + 0.02 * tap
+  let level = 0
   if tap = 0
-    let level = 1
-  else
-    let level = 0
+    let level = 2
   end
+  if tap = 1
+    let level = 1
+  end
+  let centre = floor((offset + trend / 2) / 0.0005 + 0.5) * 0.0005
   let searching = 1
   while searching > 0
-    if level = 0
-      let half_window = 0.002
-      let probes = 3
+    let half_window = windows[level]
+    let probes = 3 + 2 * level
+    if level = 3
+      let centre = 0
     end
-    if level = 1
-      let half_window = 0.016
-      let probes = 6
-    end
-    if level = 2
-      let half_window = 0.128
-      let probes = 9
-      let offset = 0
-    end
-    let low = nominal + offset - half_window
-    let high = nominal + offset + half_window
+    let low = nominal + centre - half_window
+    let high = nominal + centre + half_window
     let probe = 0
     while probe < probes
       let rail = (low + high) / 2
@@ -146,9 +163,9 @@ while tap <= 8
       break
     end
     let threshold = (low + high) / 2
-    let edge = abs(threshold - nominal - offset) - half_window
+    let edge = abs(threshold - nominal - centre) - half_window
     if edge > -0.0004
-      if level < 2
+      if level < 3
         let level = level + 1
       else
         let searching = 0
@@ -161,6 +178,9 @@ while tap <= 8
     break
   end
   let found[tap] = threshold
+  if tap > 0
+    let trend = threshold - nominal - offset
+  end
   let offset = threshold - nominal
   let tap = tap + 1
 end

@@ -6,7 +6,7 @@ its failing case, its fix and the test or run that covers it. Findings R1 to R10
 first review of the plan. S1 to S3 come from a second reading of the plan and the specification,
 in which nothing was simulated. Each S case was then checked against the design as built.
 T1 to T9 are failures of the first cut's simulations, each measured on the landed design before
-it was fixed. Rows that a run still misses stand in the pending list with their figures.
+it was fixed, and T10 on are failures met while those were mended. Rows that a run still misses stand in the pending list with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,37 @@ it was fixed. Rows that a run still misses stand in the pending list with their 
      - None yet. The slow-mode droop bench now takes the last ``flag`` edge and requires
        ``flag`` and ``rst_n`` high at the end, so the row fails there.
      - ``droop_slow`` at fast_cold, pending
+   * - T11
+     - A threshold probe's operating point at slow_cold failed after the direct Newton
+       iteration, gmin stepping and source stepping, so its run printed no figure, and a
+       retry that converged still left an ngspice error in the log.
+     - serious
+     - The probes skip the direct Newton iteration (``noopiter``). No failure in 242
+       operating points at slow_cold, against 4 in 59 before, and each probe costs less.
+     - ``thr_fast`` and ``thr_slow`` at slow_cold, note on the probe's operating point
+   * - T12
+     - The function bench resumed fast mode 5.2 us after the dip to 0.4 V, before the
+       power-on reset's release at the slow corners, so ``rst_n`` was read too early.
+     - minor
+     - Each fast span after a dip starts 7 us after the rail is back.
+     - ``function`` at the slow corners
+   * - T13
+     - A dip to 0.5 V that comes soon after a release is not caught at slow_cold, because the
+       POR's dip kick compares the rail with its delay node, which is still charging.
+     - serious
+     - See the note on the POR's dip detection.
+     - ``function`` at slow_cold, ``por_block``
+   * - T14
+     - ``droop_fast`` at slow_cold with the gate-level logic does not flag the droop to
+       0.85 V within 260 ns, while the same bench with the logic in d_cosim flags it in
+       123.3 ns.
+     - serious
+     - None yet. The gate netlist's timing at 0.85 V and ss -40 C is the suspect.
+     - ``droop_fast`` at slow_cold, pending
+   * - T15
+     - In ``reset_fast`` the logic's undefined ``rst_n`` below 0.45 V crossed half the rail
+       just above 0.3 V at slow_cold, and the measurement took it for the release.
+     - minor
+     - The release counts from 0.7 V, where the held check starts, and the bench's clock
+       stops after the release, armed only once the logic has been reset.
+     - ``reset_fast``, test of the reset measurement

@@ -68,6 +68,14 @@ def test_droop_flag_high_before_fails_the_row(tmp_path):
     assert figures["latency_ns"] > 1000
 
 
+def test_droop_reset_after_the_droop_fails(tmp_path):
+    reset = "vrst rst_n 0 pwl(0 0 3u 0 3.001u 1.08 6.9u 1.08 6.901u 0)"
+    flag = "vflag flag 0 pwl(0 1 3u 1 3.001u 0 6.95u 0 6.951u 0.85)"
+    figures, log = run(tmp_path, "droop_fast.sp", [reset, flag])
+    assert figures["latency_ns"] > 1000
+    assert "rst_n asserted after the droop" in log
+
+
 def test_droop_never_flagged_fails(tmp_path):
     flag = "vflag flag 0 pwl(0 1 3u 1 3.001u 0)"
     figures, log = run(tmp_path, "droop_fast.sp", DROOP_RAIL + [flag])
@@ -105,7 +113,7 @@ GOOD_FLAG = ["braw raw 0 v = v(vdd) < (v(flag) > 0.5 ? 0.98 : 0.96) ? 1 : 0",
              "rfilter raw filtered 40k", "cfilter filtered 0 1p",
              "bflag flag 0 v = v(filtered) > 0.5 ? 1 : 0"]
 GOOD_RESET = ("0 0 5.5u 0 5.501u 1.2 75.6u 1.2 75.601u 0 99u 0 99.001u 1.2 "
-              "102u 1.2 102.001u 0 110u 0 110.001u 1.2")
+              "103.6u 1.2 103.601u 0 111u 0 111.001u 1.2")
 
 
 def test_function_counts_no_failure_on_a_correct_run(tmp_path):

@@ -61,3 +61,9 @@ def test_crossing_near_zero_rail_is_ignored(tmp_path):
     figures, _ = run_measure(tmp_path, 6.0, 7.54, early_bump="0.05u 0 0.1u 0.02 0.15u 0 ")
     assert figures["por_release_v"] == pytest.approx(0.72, abs=0.002)
     assert figures["confirmations"] == 2
+
+
+def test_reset_crossing_below_0p7_volt_is_not_the_release(tmp_path):
+    figures, _ = run_measure(tmp_path, 6.0, 7.54, reset_glitch_us=4.0)
+    assert figures["confirmations"] == 2
+    assert figures["held"] == 1
