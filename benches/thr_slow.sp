@@ -12,6 +12,10 @@ vhs hdr_slow_src 0 pulse(1.4 0 10n 100p 100p 859.9n 900n)
 .csparam t_probe = 866n
 .csparam t_step = 10n
 .csparam t_max = 10n
+* First windows +-8 mV at code 0 and +-2 mV at its release point: slow-mode errors lie within
+* -2 to +6 mV and the hysteresis within 1 mV of a step at every corner.
+.csparam level_tap0 = 1
+.csparam level_tap1 = 0
 
 .include $ROOT/benches/threshold_search.inc
 .end

@@ -1,7 +1,7 @@
 * Threshold search shared by thr_fast and thr_slow. The deck defines periodic phase sources
 * (az_src, cmp_src, strobe_src, hdr_fast_src, hdr_slow_src), one conversion a period, and the
 * csparams t_probe (one probe, its last decision read at its end), t_step and t_max (the
-* longest time step).
+* longest time step), level_tap0 and level_tap1 (the first window of taps 0 and 1, 0 to 3).
 
 * rail and reference
 vsup sup 0 dc 0.9
@@ -65,11 +65,11 @@ set num_threads=1
 * rail, as in the circuit. No run is paused, because ngspice fails soon after a resume here.
 * Taps 0 to 8: tap k puts segments 1 to k on VSS, so its trip point is 0.90 + 0.02 k V.
 * Taps 0 to 7 are the falling thresholds of codes 0 to 7, and tap k + 1 is the release point of
-* code k. Windows are +-2, +-8, +-32 and +-128 mV, bisected in 3, 5, 7 and 9 probes down to
-* 0.5 mV. Tap 0 starts at +-32 mV around nominal, tap 1 at +-8 mV around tap 0's error, and
-* every later tap at +-2 mV around the error that the last two taps' trend gives, on a 0.5 mV
-* grid. A result on a window's edge moves the search to the next wider window, and +-128 mV is
-* centred on nominal.
+* code k. Windows 0 to 3 are +-2, +-8, +-32 and +-128 mV, bisected in 3, 5, 7 and 9 probes down
+* to 0.5 mV. Tap 0 starts at window level_tap0 around nominal, tap 1 at level_tap1 around tap
+* 0's error, and every later tap at +-2 mV around the error that the last two taps' trend
+* gives, on a 0.5 mV grid. A result on a window's edge moves the search to the next wider
+* window, and +-128 mV is centred on nominal.
 * The operating point goes straight to gmin stepping (noopiter). A first Newton attempt failed
 * at every probe and, at slow_cold, left some probes with no operating point at all.
 * A probe whose transient stops, or whose operating point fails, is run once more on half the
@@ -103,10 +103,10 @@ while tap <= 8
   let nominal = 0.9 + 0.02 * tap
   let level = 0
   if tap = 0
-    let level = 2
+    let level = level_tap0
   end
   if tap = 1
-    let level = 1
+    let level = level_tap1
   end
   let centre = floor((offset + trend / 2) / 0.0005 + 0.5) * 0.0005
   let searching = 1

@@ -7,7 +7,7 @@ from ngspice_run import run_deck
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip"):
+def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip", level_tap0=2, level_tap1=1):
     deck = tmp_path / "search.sp"
     search = (ROOT / "benches/threshold_search.inc").read_text()
     search = search.replace("v(trip)[", f"v({read_node})[").replace("$ROOT", str(ROOT))
@@ -24,6 +24,8 @@ def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip"):
         ".csparam t_probe = 10n",
         ".csparam t_step = 1n",
         ".csparam t_max = 1n",
+        f".csparam level_tap0 = {level_tap0}",
+        f".csparam level_tap1 = {level_tap1}",
         search,
         ".end",
     ]))
@@ -34,17 +36,20 @@ def offset_mv(tap, a, b, c):
     return 1000 * (a + b * tap + c * tap * tap)
 
 
-@pytest.mark.parametrize("a, b, c", [(0.0033, -0.0021, 0.0004), (-0.0071, 0.0016, -0.0001)])
-def test_known_thresholds(tmp_path, a, b, c):
-    figures, _ = run_search(tmp_path, a, b, c)
+@pytest.mark.parametrize("a, b, c, level_tap0, level_tap1",
+                         [(0.0033, -0.0021, 0.0004, 2, 1), (-0.0071, 0.0016, -0.0001, 2, 1),
+                          (0.0047, 0.0062, -0.0003, 1, 0)])
+def test_known_thresholds(tmp_path, a, b, c, level_tap0, level_tap1):
+    figures, _ = run_search(tmp_path, a, b, c, level_tap0=level_tap0, level_tap1=level_tap1)
     for code in range(8):
         assert figures[f"err_c{code}_mv"][0] == pytest.approx(offset_mv(code, a, b, c), abs=0.3)
     hysteresis = [20 + offset_mv(code + 1, a, b, c) - offset_mv(code, a, b, c) for code in range(8)]
     assert figures["hyst_mv"] == pytest.approx(hysteresis, abs=0.4)
 
 
-def test_offset_beyond_the_first_window_widens_the_search(tmp_path):
-    figures, _ = run_search(tmp_path, 0.09, 0, 0)
+@pytest.mark.parametrize("level_tap0, level_tap1", [(2, 1), (1, 0)])
+def test_offset_beyond_the_first_window_widens_the_search(tmp_path, level_tap0, level_tap1):
+    figures, _ = run_search(tmp_path, 0.09, 0, 0, level_tap0=level_tap0, level_tap1=level_tap1)
     assert figures["err_c0_mv"][0] == pytest.approx(90, abs=0.3)
     assert figures["err_c7_mv"][0] == pytest.approx(90, abs=0.3)
 
