@@ -18,6 +18,8 @@ The threshold search sets `noopiter`, which skips the direct Newton iteration an
 | `noopiter` | 242 | 0 |
 | `itl1=500 gminsteps=20` | 12 | 2 |
 
+The same sweep in slow mode (headers off, sample 3) and at tap 8 (rails 0.96 to 1.20 V, sample 5 in fast mode and sample 3 in slow mode) found no failure with `noopiter`: 121, 120 and 120 operating points. In slow mode at tap 0 without it, 16 of 121 needed more than dynamic gmin stepping and none failed.
+
 The failing probe at 0.8905 V converged with `noopiter`. It also made each probe cheaper, because the failed Newton attempt had cost more than the transient's start. One fast probe (sample 5, 0.895 V) took 13.3 s of CPU against 21.8 s, and three slow probes (sample 3 at 0.899, 0.901 and 0.903 V) 10.3 to 11.1 s against 17.7 to 20.7 s, with the same decisions.
 
 Full searches of samples 2 and 5 at slow_cold with `noopiter` and the windows that follow the trend of the last two taps (33 probes each, against 42 and 36) gave every code's error and hysteresis within 0.5 mV of the CI rerun's figures, for example code 0 at -13.75 mV (both) and -9.25 mV (against -9.75 mV).
