@@ -4,11 +4,9 @@ False flags with 40 mV p-p 97 MHz ripple, 70 mV above the lowest and the highest
 
 * 100 fast cycles at code 0 on 0.97 V, then 100 at code 7 on 1.11 V, ripple throughout
 vrail rail_dc 0 pwl(0 0 1u 0.97 11.71u 0.97 11.81u 1.11)
+vripple sup rail_dc pulse(-0.02 0.02 0 100p 100p 5.0547n 10.3093n)
 * The clock starts at 7.2 us, once the power-on reset has released at every corner on this lower
-* rail, so that no conversion runs before the window. The ripple starts just before the clock.
-* Its 100 ps edges set the time step wherever it runs, and the power-up before the clock has
-* no check of its own here.
-vripple sup rail_dc pulse(-0.02 0.02 7.1u 100p 100p 5.0547n 10.3093n)
+* rail, so that no conversion runs before the window.
 vclk clk_src 0 pulse(0 1.4 7.2u 100p 100p 19.9n 40n)
 vmode mode_src 0 dc 1.4
 vthr2 thr2_src 0 pwl(0 0 11.72u 0 11.7201u 1.4)

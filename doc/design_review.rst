@@ -199,8 +199,9 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - A dip to 0.5 V that comes soon after a release is not caught at slow_cold, because the
        POR's dip kick compares the rail with its delay node, which is still charging.
      - serious
-     - See the note on the POR's dip detection.
-     - ``function`` at slow_cold, ``por_block``
+     - None in this design yet. The dip detection must follow a rail level rather than the
+       delay node, which also mends T10.
+     - ``function`` at slow_cold, pending
    * - T14
      - ``droop_fast`` at slow_cold with the gate-level logic does not flag the droop to
        0.85 V within 260 ns, while the same bench with the logic in d_cosim flags it in
@@ -215,3 +216,10 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - The release counts from 0.7 V, where the held check starts, and the bench's clock
        stops after the release, armed only once the logic has been reset.
      - ``reset_fast``, test of the reset measurement
+   * - T16
+     - At slow_hot two mismatch samples latched trips 25 to 32 mV above their thresholds at
+       the lowest codes: the comparator's output drifts back during the compare, and the
+       latch decides in a race with the start of auto-zero on the same edge.
+     - serious
+     - None yet.
+     - ``thr_fast`` at slow_hot, pending, note on marginal decisions at slow_hot

@@ -18,47 +18,48 @@ Headsag is a sampled brown-out and supply monitor for the 1.2 V core rail of a p
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-20, of commit daa7573, on the schematic with estimated wire loads (no block is drawn yet). Four benches were changed after that run, and each changed bench was then run again alone at the corners that it had missed, or at all four, with `signoff sim` (schematic). The last column says which. Rows that are not met stand in `signoff/pending` with their figures and causes, and the verdict is SIGNOFF OPEN, which is not a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples.
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-20, of commit 682d714, on the schematic with estimated wire loads (no block is drawn yet). Rows that are not met stand in `signoff/pending` with their figures and causes, and the verdict is SIGNOFF OPEN, which is not a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
 
-| Row | Limit | Result (schematic) | Run |
-|---|---|---|---|
-| Threshold error, fast mode, codes 0 to 7 | within 20 mV | -11.8 to 0.0 mV at typ, -5.7 to +2.3 mV at fast_cold, -20.2 to -4.6 mV at slow_hot, -25.6 to -0.7 mV at slow_cold, so code 0 misses at both slow corners and code 1 reaches -20.0 mV at slow_hot | CI, slow_cold again alone |
-| Threshold error, slow mode, codes 0 to 7 | within 20 mV | -1.4 to +5.1 mV at every corner (seven samples at slow_cold) | CI |
-| Hysteresis, fast and slow mode | 10 to 30 mV | 19.75 to 26.25 mV and 19.75 to 20.75 mV | CI |
-| Droop flagged, fast mode | at most 200 ns | 122.9 to 123.4 ns at typ, slow_hot and fast_cold, not flagged by 7.1 us at slow_cold | CI |
-| Droop flagged, slow mode | at most 150 us | 88.6 us at typ, slow_hot and slow_cold; at fast_cold the POR resets the monitor on the droop | the bench alone, all four corners |
-| Ripple, false flags | 0 | 0 at every corner | the bench alone, all four corners |
-| Reset held and confirmations, 10 us ramp | held, at least 2 | held, 2 at every corner | the bench alone, all four corners |
-| Reset held and confirmations, 1 ms ramp | held, at least 2 | held, 2 or 3 at every corner | the bench alone, all four corners |
-| Supply current, fast mode, 1.2 V 27 C | at most 90 uA | 44.8 to 50.8 uA | CI |
-| Supply current, slow mode, 1.2 V 27 C | at most 2 uA | 0.39 to 0.50 uA, without the logic's own current | CI |
-| Whole monitor, typical | 0 failures | 0 | CI |
-| Whole monitor, every corner | 0 failures | 0 at typ and fast_cold, 4 at slow_hot, 2 at slow_cold | CI |
-| Phase margin of each auto-zero loop | at least 45 deg | 98.0 to 132.0 deg | CI |
-| First-stage self-bias error after enable | at most 1 mV | 0.0005 mV at most | CI |
-| Model, logic bench, reset test, flow | | not built yet | |
+| Row | Limit | Result (schematic) |
+|---|---|---|
+| Threshold error, fast mode | within 20 mV | -11.5 to -0.4 mV at typ, -5.2 to +1.8 mV at fast_cold, -31.3 to -0.7 mV at slow_cold, -69.7 to +58.4 mV at slow_hot, so code 0 misses at both slow corners |
+| Threshold error, slow mode | within 20 mV | -1.3 to +5.2 mV at every corner |
+| Hysteresis, fast mode | 10 to 30 mV | 20.0 to 29.5 mV in every sample except two at slow_hot, which reach -8.0 mV |
+| Hysteresis, slow mode | 10 to 30 mV | 19.5 to 20.5 mV |
+| Droop flagged, fast mode | at most 200 ns | 122.9 to 123.4 ns at typ, slow_hot and fast_cold, not flagged by the end of the run at slow_cold |
+| Droop flagged, slow mode | at most 150 us | 88.6 us at typ, slow_hot and slow_cold, and at fast_cold the POR resets the monitor on the droop |
+| Ripple, false flags | 0 | 2 at slow_cold and 0 elsewhere in the CI run, with the ripple started late; the deck that starts it at 0 is rerun alone at every corner (see below) |
+| Reset held and confirmations, 10 us ramp | held, at least 2 | held, 2 at every corner |
+| Reset held and confirmations, 1 ms ramp | held, at least 2 | held, 2 or 3 at every corner |
+| Supply current, fast mode, 1.2 V 27 C | at most 90 uA | 44.8 to 50.8 uA |
+| Supply current, slow mode, 1.2 V 27 C | at most 2 uA | 0.39 to 0.50 uA, without the logic's own current |
+| Whole monitor, typical | 0 failures | 0 |
+| Whole monitor, every corner | 0 failures | 0 at typ and fast_cold, 2 at slow_hot, 1 at slow_cold |
+| Phase margin of each auto-zero loop | at least 45 deg | 98.0 to 132.0 deg |
+| First-stage self-bias error after enable | at most 1 mV | 0.0005 mV at most |
+| Model, logic bench, reset test, flow | | not built yet |
 
 The project's own rows were met at every corner in the same run: comparator resolution 6.6 ns at slow_cold and 0.88 V (budget 15 ns), alpha at most 0.118 (budget 0.25), auto-zero settling at most 0.64 mV, an unresolved comparator latched as a trip in both modes, plate settling at most 8.0 ns, non-overlap at least 0.506 ns, the oscillator period at 0.88 V at most 493 ns, and the POR released at 0.619 to 0.770 V with 45 to 64 mV of hysteresis, once only under 97 MHz ripple, after dips to 0.4 V and 0.5 V, and 2.7 to 6.0 us after reaching its level.
 
-The fast-mode thresholds sit 10 to 17 mV lower than the slow-mode ones at the slow corners, which is the main open item. The whole-monitor failures at the slow corners follow from it and from the bench's timing (see the pending list). One sample of each threshold bench at slow_cold gave no figure in the CI run, because a probe's operating point did not converge. The search now retries such a probe, and in a rerun of `thr_fast` at slow_cold the retry converged and the sample gave its figures, but the ngspice error of the first attempt still voids that run for the sign-off (see the note on that probe).
+Every threshold run gave its figures in this run, with no ngspice error: the probes now skip the direct Newton iteration of the operating point, which had failed at slow_cold (note on the probe's operating point). The fast-mode thresholds at the slow corners are the main open item. At slow_cold they sit 10 to 25 mV below the slow-mode ones, and at slow_hot two mismatch samples latched trips far above their thresholds at the lowest codes, because the comparator's output drifts during the compare and the latch decides in a race with the start of auto-zero (note on marginal decisions at slow_hot). The whole-monitor failures at the slow corners follow from the mode difference and from the POR (see the pending list).
 
 ## Run time
 
 | Bench | Runs | Share of the run time |
 |---|---|---|
-| thr_fast | 32 | 199 min |
-| thr_slow | 32 | 106 min |
-| ripple | 4 | 89 min |
-| function | 4 | 47 min |
-| current_fast | 4 | 29 min |
-| droop_fast | 4 | 25 min |
-| reset_fast | 4 | 14 min |
-| reset_slow | 4 | 12 min |
-| droop_slow | 4 | 11 min |
-| current_slow | 4 | 9 min |
-| block benches, stability, start-up | 28 | 11 min |
+| thr_fast | 32 | 262 min |
+| thr_slow | 32 | 126 min |
+| ripple | 4 | 107 min |
+| function | 4 | 65 min |
+| droop_fast | 4 | 31 min |
+| current_fast | 4 | 30 min |
+| reset_fast | 4 | 23 min |
+| droop_slow | 4 | 16 min |
+| reset_slow | 4 | 16 min |
+| current_slow | 4 | 11 min |
+| block benches, stability, start-up | 24 | 16 min |
 
-The shares are the wall times of each run folder of that CI run, added up. The whole `.ci/run` took 74 minutes on 8 cores and 527 CPU-minutes (user and system time of the run and its children). That is above the 480 CPU-minute ceiling as well as the 240 aimed at, so it is not met. The changes after that run add to it, since `reset_fast` now runs 6 us past its ramp (15 CPU-minutes at typ when run alone, against 2 in that run). The last 15 minutes of that run shared the machine with the single-bench runs named above, which lengthens the shares of ripple, function and current_fast but not the CPU total by much. The threshold searches at the slow corners (up to 10 minutes a run at slow_cold) and the ripple bench are the ones to trim next, without removing a probe's accuracy.
+The shares are the wall times of each run folder of that CI run, added up, with eight runs at a time on 8 cores. The whole `.ci/run` took 94 minutes and 681 CPU-minutes (user and system time of the run and its children). The earlier CI run of commit daa7573 took 527 CPU-minutes on a machine that was not compared with this one. That is above the 480 CPU-minute ceiling as well as the 240 aimed at, so it is not met. The threshold searches are two thirds of it, and a probe's cost is set by its phase edges at converged settings (note on the cost of a threshold probe). During its first 25 minutes POR block runs of another working copy shared the machine, which lengthens the threshold shares a little.
 
 ## Use
 
