@@ -18,7 +18,7 @@ Headsag is a sampled brown-out and supply monitor for the 1.2 V core rail of a p
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-20, of commit 682d714, on the schematic with estimated wire loads (no block is drawn yet). Rows that are not met stand in `signoff/pending` with their figures and causes, and the verdict is SIGNOFF OPEN, which is not a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-20, of commit 682d714, on the schematic with estimated wire loads (no block is drawn yet). Rows that are not met stand in `signoff/pending` with their figures and causes. The run's verdict was SIGNOFF FAIL, because a pending row had nothing left under it (the slow-mode thresholds) and the ripple row was missed at slow_cold. The pending list was then set from its report, and the ripple deck went back to the one that starts its ripple at 0 (see below). SIGNOFF OPEN, the best verdict that the pending list allows, is not a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
 
 | Row | Limit | Result (schematic) |
 |---|---|---|
@@ -28,7 +28,7 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 | Hysteresis, slow mode | 10 to 30 mV | 19.5 to 20.5 mV |
 | Droop flagged, fast mode | at most 200 ns | 122.9 to 123.4 ns at typ, slow_hot and fast_cold, not flagged by the end of the run at slow_cold |
 | Droop flagged, slow mode | at most 150 us | 88.6 us at typ, slow_hot and slow_cold, and at fast_cold the POR resets the monitor on the droop |
-| Ripple, false flags | 0 | 2 at slow_cold and 0 elsewhere in the CI run, with the ripple started late; the deck that starts it at 0 is rerun alone at every corner (see below) |
+| Ripple, false flags | 0 | 2 at slow_cold and 0 elsewhere in the CI run, with the ripple started late; with the ripple from 0 again, 0 at slow_hot in a run of the bench alone (signoff sim), and the runs at the other three corners had not finished when this was written |
 | Reset held and confirmations, 10 us ramp | held, at least 2 | held, 2 at every corner |
 | Reset held and confirmations, 1 ms ramp | held, at least 2 | held, 2 or 3 at every corner |
 | Supply current, fast mode, 1.2 V 27 C | at most 90 uA | 44.8 to 50.8 uA |
@@ -41,7 +41,7 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 
 The project's own rows were met at every corner in the same run: comparator resolution 6.6 ns at slow_cold and 0.88 V (budget 15 ns), alpha at most 0.118 (budget 0.25), auto-zero settling at most 0.64 mV, an unresolved comparator latched as a trip in both modes, plate settling at most 8.0 ns, non-overlap at least 0.506 ns, the oscillator period at 0.88 V at most 493 ns, and the POR released at 0.619 to 0.770 V with 45 to 64 mV of hysteresis, once only under 97 MHz ripple, after dips to 0.4 V and 0.5 V, and 2.7 to 6.0 us after reaching its level.
 
-Every threshold run gave its figures in this run, with no ngspice error: the probes now skip the direct Newton iteration of the operating point, which had failed at slow_cold (note on the probe's operating point). The fast-mode thresholds at the slow corners are the main open item. At slow_cold they sit 10 to 25 mV below the slow-mode ones, and at slow_hot two mismatch samples latched trips far above their thresholds at the lowest codes, because the comparator's output drifts during the compare and the latch decides in a race with the start of auto-zero (note on marginal decisions at slow_hot). The whole-monitor failures at the slow corners follow from the mode difference and from the POR (see the pending list).
+Every threshold run gave its figures in this run, with no ngspice error: the probes now skip the direct Newton iteration of the operating point, which had failed at slow_cold (note on the probe's operating point). The fast-mode thresholds at the slow corners are the main open item. At slow_cold they sit about 10 to 24 mV below the slow-mode ones, and at slow_hot two mismatch samples latched trips far above their thresholds at the lowest codes, because the comparator's output drifts during the compare and the latch decides in a race with the start of auto-zero (note on marginal decisions at slow_hot). The whole-monitor failures at the slow corners follow from the mode difference and from the POR (see the pending list).
 
 ## Run time
 
