@@ -28,7 +28,7 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 | Hysteresis, slow mode | 10 to 30 mV | 19.5 to 20.5 mV |
 | Droop flagged, fast mode | at most 200 ns | 122.9 to 123.4 ns at typ, slow_hot and fast_cold, not flagged by the end of the run at slow_cold |
 | Droop flagged, slow mode | at most 150 us | 88.6 us at typ, slow_hot and slow_cold, and at fast_cold the POR resets the monitor on the droop |
-| Ripple, false flags | 0 | 2 at slow_cold and 0 elsewhere in the CI run, with the ripple started late; with the ripple from 0 again, 0 at slow_hot in a run of the bench alone (signoff sim), and the runs at the other three corners had not finished when this was written |
+| Ripple, false flags | 0 | 2 at slow_cold and 0 elsewhere in the CI run, with the ripple started late; with the ripple from 0 again, 0 at every corner in runs of the bench alone (signoff sim) |
 | Reset held and confirmations, 10 us ramp | held, at least 2 | held, 2 at every corner |
 | Reset held and confirmations, 1 ms ramp | held, at least 2 | held, 2 or 3 at every corner |
 | Supply current, fast mode, 1.2 V 27 C | at most 90 uA | 44.8 to 50.8 uA |
