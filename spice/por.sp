@@ -12,7 +12,7 @@ XPtop sense_top vss vdd vdd sg13_lv_pmos w=0.5u l=28u as=0.17p ad=0.17p ps=1.68u
 XPbypass sense_top hold vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ shorts the top segment once hold is low
 XPsensor sense vss sense_top vdd sg13_lv_pmos w=0.5u l=133u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ length sets the level against the bleeder
 XNbleed sense vdd vss vss sg13_lv_nmos w=0.15u l=394u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ 0.15 um wide to keep gate leakage down, length sets the level
-XNleak sense vss vss vss sg13_lv_nmos w=6.5u l=0.2u as=2.21p ad=2.21p ps=13.68u pd=13.68u $ width sets the lift at slow_hot, short for its leakage
+XNleak sense vss vss vss sg13_lv_nmos w=9u l=0.2u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ width sets the lift at slow_hot, short for its leakage
 XCsense sense vss cap_cmim w=13u l=13u $ 0.25 pF, holds sense down against gate coupling on the 10 us ramp
 
 * restore
@@ -22,11 +22,29 @@ XPi hold sense vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=
 XNi hold sense vss vss sg13_lv_nmos w=0.6u l=0.5u as=0.20p ad=0.20p ps=1.88u pd=1.88u $ twice XPi, puts the threshold low on sense
 
 * dip kick
-* The delay capacitor stays charged when the rail drops faster than the detector
-* can follow, so a rail that falls a PMOS threshold below delay discharges sense.
-XPdip kick vdd delay delay sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on when the rail falls a threshold below delay, 1 um for fast_cold
-XNkick kick vdd vss vss sg13_lv_nmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak reset of kick
-XNdis sense kick vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties sense within a 5 us dip at 0.5 V
+* The store capacitor follows the rail through a long PMOS, and in reset also
+* through a short one, but lags a rail that falls within a few microseconds. A
+* rail that falls a PMOS threshold below the store lifts kick, however long ago
+* the release was. The kick alone asserts nothing.
+XPstore store_a delay vdd store sg13_lv_pmos w=0.3u l=2u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ fast charge until delay rises
+XPtrack store_a vss vdd store sg13_lv_pmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ follows slow rail changes, lags a 1 us fall
+XPiso store kick store_a store sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ isolates the store once kick is up
+XCstore store vss cap_cmim w=16u l=16u $ 0.4 pF, charges kick and feeds its reset through a 5 us dip
+XPdip kick vdd store store sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ on when the rail falls a threshold below the store
+XNkick kick vdd kick_r vss sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ reset of kick, short for little coupling from the rail
+XNkd1 kick_r kick_r kick_s vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two diodes keep the reset weak in a dip
+XNkd2 kick_s kick_s vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ wide, so kick rests near VSS when cold
+XNclr kick hold vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ clears kick once hold is high, gated by trig it stopped the slow ramps at the Schmitt edge
+
+* rail-level decision
+* While kick is up, a PMOS with its gate at VSS weighs the rail against an NMOS
+* driven by kick, and the PMOS wins above about 0.55 to 0.8 V. Only below that
+* is sense emptied, so a droop to 0.85 V that fires the kick resets nothing.
+XPfast dec vss vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ rail-driven side, sets the level with XNdec
+XNdec dec kick vss vss sg13_lv_nmos w=0.15u l=24u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ kick-driven side, long for little current while kick rests
+XPd dec_n dec vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ inverter
+XNd dec_n dec vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ inverter
+XNdis sense dec_n vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ empties sense within the dip
 
 * release delay, rppd 1 MOhm and cap_cmim 1.6 pF, fast discharge
 XPrc rc_top hold vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ charge path to the delay resistor

@@ -10,7 +10,7 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 | switches | `spice/switches.sp` | about 160 MOS, 3 rppd, 3 cap_cmim | VREF transmission gates with half-size PMOS dummies, RC delays for the release and the break-before-make, the base and the fixed part driven from one split so they move together |
 | comparator | `spice/comparator.sp` | 3 pseudo-NMOS stages | stage 1 input 16/0.5 um, fast headers 1.3/4 um and 0.65/4 um, slow headers 0.4/8 um and 0.2/8 um, 2/1 um auto-zero switch with half-size dummies on both sides |
 | out_latch | `spice/out_latch.sp` | pseudo-NMOS input, two gain stages, StrongARM stage, NAND set/reset latch | the input stage switches 55 to 100 mV below stage 3's auto-zero level, so an unresolved comparator reads as a trip, and nothing regenerates between `strobe` edges |
-| por | `spice/por.sp` | NMOS diode level chain, rppd and cap_cmim delay, Schmitt | the diode drop stays in the sensing path after release, and the feedback only adds a second chain device |
+| por | `spice/por.sp` | ratioed PMOS and NMOS level detector, rppd and cap_cmim delay, Schmitt, dip kick from a 0.4 pF store with a rail-level decision | the kick fires on any fall of a PMOS threshold below the stored rail, and only the decision, set near 0.55 to 0.8 V, empties the detector |
 | burst_osc | `spice/burst_osc.sp` | five pseudo-NMOS stages | the comparator's slow header (0.2/8 um) and 1 um NMOS inputs, so its period tracks the comparator's slow speed |
 
 ## Choices
