@@ -20,11 +20,20 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
 .control
 set num_threads=1
 tran 2n 7.2u
+let t_last = time[length(time) - 1]
+* a measure that finds no event leaves a value that fails
+let released = 0
+let supply = -1
 meas tran released find v(rst_n) at=6.8u
 meas tran supply avg i(vsup) from=6.8u to=7.2u
 let idd_ua = -supply * 1e6
 if released < 0.6
   echo "rst_n not released before the window"
+  let idd_ua = 1e6
+end
+* a transient that stopped early fails the row
+if t_last < 7.2u * 0.999
+  echo "transient stopped at $&t_last s"
   let idd_ua = 1e6
 end
 print idd_ua

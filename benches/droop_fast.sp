@@ -20,8 +20,12 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
 .control
 set num_threads=1
 tran 2n 7.1u
+let t_last = time[length(time) - 1]
 * a measure that finds no event leaves a value that fails
 let flagged = 1
+let released = 0
+let flag_before = 1
+let released_end = 0
 meas tran released find v(rst_n) at=6.83u
 meas tran flag_before find v(flag) at=6.83u
 meas tran flagged when v(flag)=0.425 rise=1 td=6.838u
@@ -37,6 +41,11 @@ if released < 0.5
 end
 if flag_before > 0.5
   echo "flag high before the droop"
+  let latency_ns = 1e6
+end
+* a transient that stopped early fails the row
+if t_last < 7.1u * 0.999
+  echo "transient stopped at $&t_last s"
   let latency_ns = 1e6
 end
 print latency_ns

@@ -18,6 +18,13 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 .control
 set num_threads=1
 tran 20n 130.5u
+let t_last = time[length(time) - 1]
+* a measure that finds no event leaves a value that fails
+let released = 0
+let flag_before = 1
+let flagged = 1
+let flag_end = 0
+let released_end = 0
 meas tran released find v(rst_n) at=40.5u
 meas tran flag_before max v(flag) from=7.1u to=40.5u
 * The last rise counts, and flag and rst_n must both be high at the end, so a glitch of the
@@ -40,6 +47,11 @@ if released < 0.5
 end
 if flag_before > 0.5
   echo "flag high in slow mode before the droop"
+  let latency_us = 1e6
+end
+* a transient that stopped early fails the row
+if t_last < 130.5u * 0.999
+  echo "transient stopped at $&t_last s"
   let latency_us = 1e6
 end
 print latency_us

@@ -9,13 +9,38 @@ Whole monitor on transistors, code 3 (falling 0.96 V, release 0.98 V), logic in 
 * they hold for any threshold within the specification's 20 mV. Every other check keeps its
 * rail at least 25 mV from the nominal threshold. It is one transient because the logic in
 * d_cosim runs once in an ngspice process.
-vbase base 0 pwl(0 0 1u 1.01 6.6u 1.01 7.6u 0.93 7.65u 0.93 8.65u 1.01 8.7u 1.01 8.701u {vdd}
-+ 9.4u {vdd} 9.401u 0.91 9.7u 0.91 9.701u {vdd} 75.5u {vdd} 75.6u 0.4 95.5u 0.4 95.6u {vdd}
-+ 103.56u {vdd} 103.66u 0.5 108.56u 0.5 108.66u {vdd})
-vband band 0 pwl(0 0 9u 0 9.001u 1 9.4u 1 9.401u 0 9.9u 0 9.901u 1 75.1u 1 75.101u 0)
-vspike spike 0 pwl(0 0 9.0201u 0 9.0211u 1 9.0391u 1 9.0401u 0)
-vfall_window fall_window 0 pwl(0 0 6.6u 0 6.601u 1 7.65u 1 7.651u 0)
-vrelease_window release_window 0 pwl(0 0 7.65u 0 7.651u 1 8.7u 1 8.701u 0)
+* event times
+* Fast mode starts once the power-on reset has released at every corner, and each fast span after
+* a dip starts t_por after the rail is back, past the reset's delay of up to 6 us at the slow
+* corners. Spans are counted in conversions of 40 ns.
+.param t_por = 7u
+.param t_fast1 = 6.105u
+.param t_ramp = {t_fast1 + 0.495u}
+.param t_band = {t_ramp + 2.4u}
+.param t_droop = {t_band + 0.4u}
+.param t_slow1 = {t_fast1 + 96 * 40n}
+.param t_fast2 = {t_slow1 + 64.6u}
+.param t_slow2 = {t_fast2 + 16 * 40n}
+.param t_dip1 = {t_slow2 + 0.315u}
+.param t_back1 = {t_dip1 + 20.1u}
+.param t_fast3 = {t_back1 + t_por}
+.param t_slow3 = {t_fast3 + 18 * 40n}
+.param t_dip2 = {t_slow3 + 0.24u}
+.param t_back2 = {t_dip2 + 5.1u}
+.param t_fast4 = {t_back2 + t_por}
+.param t_end = {t_fast4 + 17 * 40n}
+
+vbase base 0 pwl(0 0 1u 1.01 {t_ramp} 1.01 {t_ramp + 1u} 0.93 {t_ramp + 1.05u} 0.93
++ {t_ramp + 2.05u} 1.01 {t_ramp + 2.1u} 1.01 {t_ramp + 2.101u} {vdd} {t_droop} {vdd}
++ {t_droop + 1n} 0.91 {t_droop + 0.3u} 0.91 {t_droop + 0.301u} {vdd} {t_dip1} {vdd}
++ {t_dip1 + 0.1u} 0.4 {t_back1 - 0.1u} 0.4 {t_back1} {vdd} {t_dip2} {vdd}
++ {t_dip2 + 0.1u} 0.5 {t_back2 - 0.1u} 0.5 {t_back2} {vdd})
+vband band 0 pwl(0 0 {t_band} 0 {t_band + 1n} 1 {t_droop} 1 {t_droop + 1n} 0
++ {t_droop + 0.5u} 0 {t_droop + 0.501u} 1 {t_slow2 - 85n} 1 {t_slow2 - 84.9n} 0)
+vspike spike 0 pwl(0 0 {t_band + 20.1n} 0 {t_band + 21.1n} 1 {t_band + 39.1n} 1 {t_band + 40.1n} 0)
+vfall_window fall_window 0 pwl(0 0 {t_ramp} 0 {t_ramp + 1n} 1 {t_ramp + 1.05u} 1 {t_ramp + 1.051u} 0)
+vrelease_window release_window 0 pwl(0 0 {t_ramp + 1.05u} 0 {t_ramp + 1.051u} 1 {t_ramp + 2.1u} 1
++ {t_ramp + 2.101u} 0)
 * track while the window is open and flag has not moved yet, 1 ns time constant
 bfall_track 0 held_fall i = 1m * v(fall_window) * (v(vdd) - v(held_fall)) / (1 + exp((v(flag) - v(half)) / 0.02))
 cfall_hold held_fall 0 1p
@@ -31,21 +56,18 @@ bsup sup 0 v = v(base) * (1 - v(band))
 + + v(band) * (v(mid) + v(spike) * (v(held_fall) + 0.008 - 0.01 - v(mid)))
 
 * clock
-* Power-up is in slow mode with no clock edge yet, and fast mode starts at 6.105 us, once the
-* power-on reset has released at every corner. The clock is a chain of pulse trains in series,
-* each with its own count, so no edge runs where nothing needs it: 25 MHz in each fast span
-* and three 32.768 kHz edges in the slow span inside the band. Slow spans are 9.945 to
-* 74.545 us (three bursts, two clock periods, inside the band), 75.185 to 102.6 us (dip to
-* 0.4 V) and 103.32 to 115.665 us (dip to 0.5 V). The mode changes while the clock is low.
-* Each fast span after a dip starts 7 us after the rail is back, past the power-on reset's
-* delay of up to 6 us at the slow corners.
-vclk1 clk_a 0 pulse(0 1.4 6.12u 100p 100p 19.9n 40n 96)
-vclk2 clk_b clk_a pulse(0 1.4 10u 100p 100p 2u 30.5176u 3)
-vclk3 clk_c clk_b pulse(0 1.4 74.56u 100p 100p 19.9n 40n 16)
-vclk4 clk_d clk_c pulse(0 1.4 102.615u 100p 100p 19.9n 40n 18)
-vclk5 clk_src clk_d pulse(0 1.4 115.68u 100p 100p 19.9n 40n 17)
-vmode mode_src 0 pwl(0 0 6.105u 0 6.1051u 1.4 9.945u 1.4 9.9451u 0 74.545u 0 74.5451u 1.4
-+ 75.185u 1.4 75.1851u 0 102.6u 0 102.6001u 1.4 103.32u 1.4 103.3201u 0 115.665u 0 115.6651u 1.4)
+* Power-up is in slow mode with no clock edge yet. The clock is a chain of pulse trains in
+* series, each with its own count, so no edge runs where nothing needs it: 25 MHz in each fast
+* span and three 32.768 kHz edges in the slow span inside the band. The mode changes while the
+* clock is low.
+vclk1 clk_a 0 pulse(0 1.4 {t_fast1 + 15n} 100p 100p 19.9n 40n 96)
+vclk2 clk_b clk_a pulse(0 1.4 {t_slow1 + 55n} 100p 100p 2u 30.5176u 3)
+vclk3 clk_c clk_b pulse(0 1.4 {t_fast2 + 15n} 100p 100p 19.9n 40n 16)
+vclk4 clk_d clk_c pulse(0 1.4 {t_fast3 + 15n} 100p 100p 19.9n 40n 18)
+vclk5 clk_src clk_d pulse(0 1.4 {t_fast4 + 15n} 100p 100p 19.9n 40n 17)
+vmode mode_src 0 pwl(0 0 {t_fast1} 0 {t_fast1 + 0.1n} 1.4 {t_slow1} 1.4 {t_slow1 + 0.1n} 0
++ {t_fast2} 0 {t_fast2 + 0.1n} 1.4 {t_slow2} 1.4 {t_slow2 + 0.1n} 0 {t_fast3} 0 {t_fast3 + 0.1n} 1.4
++ {t_slow3} 1.4 {t_slow3 + 0.1n} 0 {t_fast4} 0 {t_fast4 + 0.1n} 1.4)
 vthr2 thr2_src 0 dc 0
 vthr1 thr1_src 0 dc 1.4
 vthr0 thr0_src 0 dc 1.4
@@ -54,11 +76,22 @@ vthr0 thr0_src 0 dc 1.4
 
 xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 .csparam corner_vdd = {vdd}
+.csparam t_ramp = {t_ramp}
+.csparam t_band = {t_band}
+.csparam t_droop = {t_droop}
+.csparam t_slow1 = {t_slow1}
+.csparam t_fast2 = {t_fast2}
+.csparam t_slow2 = {t_slow2}
+.csparam t_back1 = {t_back1}
+.csparam t_slow3 = {t_slow3}
+.csparam t_back2 = {t_back2}
+.csparam t_end = {t_end}
 .save v(vdd) v(half) v(flag) v(rst_n) v(held_fall) v(held_release) v(xdut.por_n) v(xdut.hdr_slow_n)
 
 .control
 set num_threads=1
-tran 10n 116.34u 0 50n
+tran 10n $&t_end 0 50n
+let t_last = time[length(time) - 1]
 
 * each measure starts from a value that fails its check, so a measure that finds no event fails
 let t_fall = 10
@@ -85,10 +118,13 @@ let rst_g2 = -1
 let flag_g2 = 10
 
 * thresholds
-meas tran t_fall when v(flag)=v(half) rise=1 td=6.6u
-meas tran t_release when v(flag)=v(half) fall=1 td=7.65u
-meas tran held_fall_v find v(held_fall) at=8.7u
-meas tran held_release_v find v(held_release) at=8.7u
+let t_at = t_ramp
+meas tran t_fall when v(flag)=v(half) rise=1 td=$&t_at
+let t_at = t_ramp + 1.05u
+meas tran t_release when v(flag)=v(half) fall=1 td=$&t_at
+let t_at = t_ramp + 2.1u
+meas tran held_fall_v find v(held_fall) at=$&t_at
+meas tran held_release_v find v(held_release) at=$&t_at
 let falling = held_fall_v + 0.008
 let release = held_release_v - 0.008
 print falling release
@@ -97,35 +133,48 @@ meas tran rail_07 when v(vdd)=0.7 rise=1
 meas tran por_a when v(xdut.por_n)=v(half) rise=1 td=$&rail_07
 let gap = v(rst_n) - v(half)
 meas tran rst_a1 max gap from=$&rail_07 to=$&por_a
-meas tran rst_a2 find v(rst_n) at=6.95u
-meas tran half_a2 find v(half) at=6.95u
-meas tran flag_a2 find v(flag) at=6.95u
+let t_at = t_ramp + 0.35u
+meas tran rst_a2 find v(rst_n) at=$&t_at
+meas tran half_a2 find v(half) at=$&t_at
+meas tran flag_a2 find v(flag) at=$&t_at
 * one conversion below the falling threshold inside the band must not raise flag
-meas tran flag_b max v(flag) from=9.0u to=9.39u
+let t_at = t_droop - 10n
+meas tran flag_b max v(flag) from=$&t_band to=$&t_at
 * droop flagged within 200 ns, cleared after recovery
-meas tran flag_c find v(flag) at=9.601u
-meas tran flag_d find v(flag) at=9.89u
+let t_at = t_droop + 201n
+meas tran flag_c find v(flag) at=$&t_at
+let t_at = t_droop + 0.49u
+meas tran flag_d find v(flag) at=$&t_at
 * slow mode inside the band: bursts run and flag stays low, then back to fast inside the band
-meas tran header_e min v(xdut.hdr_slow_n) from=10.0u to=73.9u
-meas tran flag_e max v(flag) from=10.0u to=74.54u
-meas tran flag_f max v(flag) from=74.55u to=75.09u
+let t_from = t_slow1 + 55n
+let t_at = t_fast2 - 0.645u
+meas tran header_e min v(xdut.hdr_slow_n) from=$&t_from to=$&t_at
+let t_at = t_fast2 - 5n
+meas tran flag_e max v(flag) from=$&t_from to=$&t_at
+let t_from = t_fast2 + 5n
+let t_at = t_slow2 - 95n
+meas tran flag_f max v(flag) from=$&t_from to=$&t_at
 * dip to 0.4 V: reset asserts, then releases with flag low
-meas tran rst_h1 find v(rst_n) at=95.4u
-meas tran rst_h2 find v(rst_n) at=103.27u
-meas tran flag_h2 find v(flag) at=103.27u
+let t_at = t_back1 - 0.2u
+meas tran rst_h1 find v(rst_n) at=$&t_at
+let t_at = t_slow3 - 50n
+meas tran rst_h2 find v(rst_n) at=$&t_at
+meas tran flag_h2 find v(flag) at=$&t_at
 * dip to 0.5 V: reset asserts, then releases with flag low
-meas tran rst_g1 find v(rst_n) at=108.46u
-meas tran rst_g2 find v(rst_n) at=116.29u
-meas tran flag_g2 find v(flag) at=116.29u
+let t_at = t_back2 - 0.2u
+meas tran rst_g1 find v(rst_n) at=$&t_at
+let t_at = t_end - 50n
+meas tran rst_g2 find v(rst_n) at=$&t_at
+meas tran flag_g2 find v(flag) at=$&t_at
 
 let failures = 0
 let mid = (falling + release) / 2
 let high = 0.5 * corner_vdd
-if t_fall > 7.65u
+if t_fall > t_ramp + 1.05u
   echo "failed: no falling threshold found"
   let failures = failures + 1
 end
-if t_release < 7.65u
+if t_release < t_ramp + 1.05u
   echo "failed: no release point found"
   let failures = failures + 1
 end
@@ -191,6 +240,11 @@ if rst_g2 < high
 end
 if flag_g2 > high
   echo "failed: flag high after the dip to 0.5 V"
+  let failures = failures + 1
+end
+* a transient that stopped early fails the row
+if t_last < t_end * 0.999
+  echo "transient stopped at $&t_last s"
   let failures = failures + 1
 end
 print failures

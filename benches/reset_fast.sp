@@ -25,6 +25,7 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 .control
 set num_threads=1
 tran 2n 16u
+let t_stop = 16u
 .include $ROOT/benches/reset_measure.inc
 .endc
 .end

@@ -20,6 +20,7 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 .control
 set num_threads=1
 tran 50n 1m 0 500n
+let t_stop = 1m
 .include $ROOT/benches/reset_measure.inc
 .endc
 .end

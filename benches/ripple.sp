@@ -2,9 +2,13 @@ False flags with 40 mV p-p 97 MHz ripple, 70 mV above the lowest and the highest
 
 .include $ROOT/spice/headsag.sp
 
-* 100 fast cycles at code 0 on 0.97 V, then 100 at code 7 on 1.11 V, ripple throughout
-vrail rail_dc 0 pwl(0 0 1u 0.97 11.71u 0.97 11.81u 1.11)
-vripple sup rail_dc pulse(-0.02 0.02 0 100p 100p 5.0547n 10.3093n)
+* 100 fast cycles at code 0 on 0.97 V, then 100 at code 7 on 1.11 V
+vrail sup 0 pwl(0 0 1u 0.97 11.71u 0.97 11.81u 1.11)
+* The ripple sits between the decoupled rail and the monitor's VDD pin, so the pin carries it
+* with its 100 ps edges, as the specification puts it. It starts 0.1 us before the first clock
+* edge, and the offset source holds the pin at the ripple's mean until then.
+voffset vdd ripple_m pwl(0 0.02 7.1u 0.02 7.1001u 0)
+vripple ripple_m vdd_pin pulse(-0.02 0.02 7.1u 100p 100p 5.0547n 10.3093n)
 * The clock starts at 7.2 us, once the power-on reset has released at every corner on this lower
 * rail, so that no conversion runs before the window.
 vclk clk_src 0 pulse(0 1.4 7.2u 100p 100p 19.9n 40n)
@@ -15,12 +19,16 @@ vthr0 thr0_src 0 pwl(0 0 11.72u 0 11.7201u 1.4)
 
 .include $ROOT/benches/monitor_harness.inc
 
-xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
-.save v(vdd) v(flag) v(rst_n) v(half)
+xdut vdd_pin 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
+.save v(vdd) v(vdd_pin) v(flag) v(rst_n) v(half)
 
 .control
 set num_threads=1
 tran 1n 15.82u
+let t_last = time[length(time) - 1]
+* a measure that finds no event leaves a value that fails
+let released = 0
+let flag_start = 1
 meas tran released find v(rst_n) at=7.7u
 meas tran flag_start find v(flag) at=7.7u
 let high = v(flag) gt v(half)
@@ -35,6 +43,11 @@ if flag_start > 0.485
 end
 if released < 0.485
   echo "rst_n not released at the start of the window"
+  let false_flags = false_flags + 1
+end
+* a transient that stopped early fails the row
+if t_last < 15.82u * 0.999
+  echo "transient stopped at $&t_last s"
   let false_flags = false_flags + 1
 end
 print false_flags

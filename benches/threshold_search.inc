@@ -27,24 +27,20 @@ xbcmp cmp cmp_src vdd 0 sg13g2_buf_2
 xbst strobe strobe_src vdd 0 sg13g2_buf_1
 xbhf hdr_fast_n hdr_fast_src vdd 0 sg13g2_buf_1
 xbhs hdr_slow_n hdr_slow_src vdd 0 sg13g2_buf_1
-bpor por_level 0 v = v(vdd) * v(por_src) / 1.4
-rpor por_level por_n 3k
-bs1 seg_level1 0 v = v(vdd) * v(seg_src1) / 1.4
-rs1 seg_level1 seg1 3k
-bs2 seg_level2 0 v = v(vdd) * v(seg_src2) / 1.4
-rs2 seg_level2 seg2 3k
-bs3 seg_level3 0 v = v(vdd) * v(seg_src3) / 1.4
-rs3 seg_level3 seg3 3k
-bs4 seg_level4 0 v = v(vdd) * v(seg_src4) / 1.4
-rs4 seg_level4 seg4 3k
-bs5 seg_level5 0 v = v(vdd) * v(seg_src5) / 1.4
-rs5 seg_level5 seg5 3k
-bs6 seg_level6 0 v = v(vdd) * v(seg_src6) / 1.4
-rs6 seg_level6 seg6 3k
-bs7 seg_level7 0 v = v(vdd) * v(seg_src7) / 1.4
-rs7 seg_level7 seg7 3k
-bs8 seg_level8 0 v = v(vdd) * v(seg_src8) / 1.4
-rs8 seg_level8 seg8 3k
+* held line
+.subckt static_line out src vdd
+bline level 0 v = v(vdd) * v(src) / 1.4
+rline level out 3k
+.ends
+xlpor por_n por_src vdd static_line
+xls1 seg1 seg_src1 vdd static_line
+xls2 seg2 seg_src2 vdd static_line
+xls3 seg3 seg_src3 vdd static_line
+xls4 seg4 seg_src4 vdd static_line
+xls5 seg5 seg_src5 vdd static_line
+xls6 seg6 seg_src6 vdd static_line
+xls7 seg7 seg_src7 vdd static_line
+xls8 seg8 seg_src8 vdd static_line
 
 * blocks under test
 xsw az cmp seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8
@@ -54,7 +50,9 @@ xcmp top cmp_out az hdr_fast_n hdr_slow_n vdd 0 comparator
 xlat cmp_out strobe por_n hdr_fast_n hdr_slow_n trip vdd 0 out_latch
 xload trip_load trip vdd 0 sg13g2_inv_1
 
-.option method=trap reltol=1e-5 noopiter
+* reltol 3e-5 gave every threshold within 0.5 mV of reltol 1e-5 at the four corners, at two
+* thirds of the cost (note on threshold figures and the solver's tolerances)
+.option method=trap reltol=3e-5 noopiter
 .save v(trip)
 
 .control
@@ -65,11 +63,14 @@ set num_threads=1
 * rail, as in the circuit. No run is paused, because ngspice fails soon after a resume here.
 * Taps 0 to 8: tap k puts segments 1 to k on VSS, so its trip point is 0.90 + 0.02 k V.
 * Taps 0 to 7 are the falling thresholds of codes 0 to 7, and tap k + 1 is the release point of
-* code k. Windows 0 to 3 are +-2, +-8, +-32 and +-128 mV, bisected in 3, 5, 7 and 9 probes down
-* to 0.5 mV. Tap 0 starts at window level_tap0 around nominal, tap 1 at level_tap1 around tap
-* 0's error, and every later tap at +-2 mV around the error that the last two taps' trend
-* gives, on a 0.5 mV grid. A result on a window's edge moves the search to the next wider
-* window, and +-128 mV is centred on nominal.
+* code k. Every bracket is 0.5 mV wide, on a 0.5 mV grid around the tap's centre.
+* Tap 0 starts with window level_tap0 around nominal and tap 1 with level_tap1 around tap 0's
+* error. Every later tap is centred on the error that the last two taps' trend gives.
+* Level 0 walks from the centre in 0.5 mV steps, towards the trip point, until a decision
+* changes, so a centre within 0.5 mV of the trip point costs two probes. A walk that has not
+* changed within 2 mV goes on to level 1. Levels 1 to 3 bisect +-8, +-32 and +-128 mV in 5, 7
+* and 9 probes. A result on such a window's edge moves the search to the next wider window, and
+* +-128 mV is centred on nominal.
 * The operating point goes straight to gmin stepping (noopiter). A first Newton attempt failed
 * at every probe and, at slow_cold, left some probes with no operating point at all.
 * A probe whose transient stops, or whose operating point fails, is run once more on half the
@@ -89,6 +90,11 @@ let t_end = 0
 let decision = -1
 let threshold = 0
 let edge = 0
+let rail = 0
+let last_rail = 0
+let direction = 0
+let first_tripped = 0
+let tripped = 0
 while tap <= 8
   let i = 1
   while i <= 8
@@ -109,69 +115,104 @@ while tap <= 8
     let level = level_tap1
   end
   let centre = floor((offset + trend / 2) / 0.0005 + 0.5) * 0.0005
+  let walking = level eq 0
+  let walk_steps = 0
+  let new_window = 1
   let searching = 1
   while searching > 0
-    let half_window = windows[level]
-    let probes = 3 + 2 * level
-    if level = 3
-      let centre = 0
-    end
-    let low = nominal + centre - half_window
-    let high = nominal + centre + half_window
-    let probe = 0
-    while probe < probes
+    if walking = 1
+      let rail = nominal + centre
+      if walk_steps > 0
+        let rail = last_rail + direction * 0.0005
+      end
+    else
+      if new_window = 1
+        let half_window = windows[level]
+        let probes = 3 + 2 * level
+        if level = 3
+          let centre = 0
+        end
+        let low = nominal + centre - half_window
+        let high = nominal + centre + half_window
+        let probe = 0
+        let new_window = 0
+      end
       let rail = (low + high) / 2
-      alter vsup dc = $&rail
-      let step_limit = t_max
-      let attempt = 0
-      let done = 0
-      while done = 0
-        destroy all
-        let t_end = 0
-        tran $&t_step $&t_probe 0 $&step_limit
-        let attempt = attempt + 1
-        let t_end = time[length(time) - 1]
-        if t_end > t_probe * 0.999
-          let done = 1
-        else
-          echo "probe at $&rail V stopped at $&t_end s, attempt $&attempt"
-          if attempt > 1
-            let done = 2
+    end
+
+    alter vsup dc = $&rail
+    let step_limit = t_max
+    let attempt = 0
+    let done = 0
+    while done = 0
+      destroy all
+      let t_end = 0
+      tran $&t_step $&t_probe 0 $&step_limit
+      let attempt = attempt + 1
+      let t_end = time[length(time) - 1]
+      if t_end > t_probe * 0.999
+        let done = 1
+      else
+        echo "probe at $&rail V stopped at $&t_end s, attempt $&attempt"
+        if attempt > 1
+          let done = 2
+        end
+        let step_limit = step_limit / 2
+      end
+    end
+    let probes_run = probes_run + 1
+    if done = 2
+      let failed = 1
+      break
+    end
+    let decision = -1
+    let decision = v(trip)[length(time) - 1]
+    if decision < -0.5
+      let failed = 1
+      break
+    end
+    * a trip means that the tap's trip point lies above the rail
+    let tripped = decision gt rail / 2
+
+    if walking = 1
+      if walk_steps = 0
+        let first_tripped = tripped
+        let direction = 2 * tripped - 1
+        let last_rail = rail
+        let walk_steps = 1
+      else
+        if tripped = first_tripped
+          let last_rail = rail
+          let walk_steps = walk_steps + 1
+          if walk_steps > 4
+            let walking = 0
+            let level = 1
+            let new_window = 1
           end
-          let step_limit = step_limit / 2
+        else
+          let threshold = (last_rail + rail) / 2
+          let searching = 0
         end
       end
-      let probes_run = probes_run + 1
-      if done = 2
-        let failed = 1
-        break
-      end
-      let decision = -1
-      let decision = v(trip)[length(time) - 1]
-      if decision < -0.5
-        let failed = 1
-        break
-      end
-      if decision > rail / 2
+    else
+      if tripped = 1
         let low = rail
       else
         let high = rail
       end
       let probe = probe + 1
-    end
-    if failed = 1
-      break
-    end
-    let threshold = (low + high) / 2
-    let edge = abs(threshold - nominal - centre) - half_window
-    if edge > -0.0004
-      if level < 3
-        let level = level + 1
-      else
+      if probe >= probes
+        let threshold = (low + high) / 2
+        let edge = abs(threshold - nominal - centre) - half_window
         let searching = 0
+        if edge > -0.0004
+          if level < 3
+            let level = level + 1
+            let new_window = 1
+            let searching = 1
+          end
+        end
       end
-    else
-      let searching = 0
     end
   end
   if failed = 1

@@ -178,9 +178,11 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
        on its dip kick, so the monitor resets instead of flagging, and a bench that read the
        first ``flag`` edge counted that as a 57 ns detection.
      - serious
-     - None yet. The slow-mode droop bench now takes the last ``flag`` edge and requires
-       ``flag`` and ``rst_n`` high at the end, so the row fails there.
-     - ``droop_slow`` at fast_cold, pending
+     - The POR's kick now only enables a decision on the rail's own level, set near 0.55 to
+       0.8 V, so a droop to 0.85 V resets nothing (note on POR dip detection). The slow-mode
+       droop bench takes the last ``flag`` edge and requires ``flag`` and ``rst_n`` high at
+       the end. It gave 88.6 us at fast_cold with the new POR (signoff sim, schematic).
+     - ``droop_slow`` at fast_cold, ``por_droop085`` of ``por_block``
    * - T11
      - A threshold probe's operating point at slow_cold failed after the direct Newton
        iteration, gmin stepping and source stepping, so its run printed no figure, and a
@@ -199,9 +201,10 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - A dip to 0.5 V that comes soon after a release is not caught at slow_cold, because the
        POR's dip kick compares the rail with its delay node, which is still charging.
      - serious
-     - None in this design yet. The dip detection must follow a rail level rather than the
-       delay node, which also mends T10.
-     - ``function`` at slow_cold, pending
+     - The kick compares the rail with a 0.4 pF store that follows the rail through a long
+       PMOS, however long ago the release was, and a rail-level decision empties the detector
+       (note on POR dip detection).
+     - ``por_dip05_early`` of ``por_block``, ``function`` at slow_cold
    * - T14
      - ``droop_fast`` at slow_cold with the gate-level logic does not flag the droop to
        0.85 V within 260 ns, while the same bench with the logic in d_cosim flags it in
@@ -223,3 +226,30 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - serious
      - None yet.
      - ``thr_fast`` at slow_hot, pending, note on marginal decisions at slow_hot
+   * - T17
+     - The ripple bench put its 40 mV, 100 ps-edged ripple in series with the rail source,
+       ahead of the 1 Ohm and 1 nF of the tile's decoupling, so the monitor's VDD pin saw
+       edges of about 2 ns, softer than the specification's ripple on VDD.
+     - serious
+     - The ripple source sits between the decoupled rail and the monitor's VDD pin.
+     - ``ripple`` at every corner
+   * - T18
+     - A bench whose transient stopped early could print a passing figure. A trial copy of
+       ``current_fast`` with a 20 ns longest step stopped at 2.4 us and printed 0 uA, because
+       its average over a window past the end came back as 0, and the check on ``rst_n`` read
+       a vector that its failed measure had never made.
+     - serious
+     - Every measure that a check reads starts from a value that fails the check, in the
+       current, droop, ripple and reset benches.
+     - tests of the bench measures and of the reset measurement
+   * - T19
+     - The threshold of a conversion depends on the rail of the conversion before it. With
+       the conversion before 10 mV higher, code 0 moved up by 4 mV at typ, 5.5 mV at
+       slow_cold and 34.5 mV at slow_hot (sample 1), so one 20 ns auto-zero does not clear
+       the previous compare.
+     - serious
+     - None yet. The threshold benches hold the rail through both conversions of a probe,
+       which is the static threshold of the specification, and a droop or ripple across a
+       conversion is left to the droop, ripple and function benches.
+     - note on the cost of a threshold probe, ``thr_fast`` at slow_hot, pending
+

@@ -96,10 +96,18 @@ def test_current_before_release_fails_the_row(tmp_path):
     assert figures["idd_ua"] > 1000
 
 
+def test_current_without_reset_line_fails_the_row(tmp_path):
+    stand_in = ["vsup sup 0 1.2", "rload sup 0 24000"]
+    figures, _ = run(tmp_path, "current_fast.sp", stand_in)
+    assert figures["idd_ua"] > 1000
+
+
 def function_stand_in(flag, reset):
     rail = (ROOT / "benches/function.sp").read_text()
-    rail = rail[rail.index("vbase base 0"):rail.index("* clock")].replace("bsup sup 0", "bsup vdd 0")
-    return [".param vdd=1.2", ".csparam corner_vdd = 1.2", rail, *flag, "vrst rst_n 0 pwl(" + reset + ")",
+    times = [line for line in rail.splitlines() if line.startswith(".csparam t_")]
+    rail = rail[rail.index("* event times"):rail.index("* clock")].replace("bsup sup 0", "bsup vdd 0")
+    return [".param vdd=1.2", ".csparam corner_vdd = 1.2", rail, *times, *flag,
+            "vrst rst_n 0 pwl(" + reset + ")",
             "bhalf half 0 v = v(vdd) / 2",
             ".subckt monitor",
             "vhdr hdr_slow_n 0 pwl(0 1.2 11.5u 1.2 11.501u 0 12u 0 12.001u 1.2)",

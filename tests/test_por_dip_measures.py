@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from ngspice_run import run_deck
+from stand_ins import pulses
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -18,13 +19,7 @@ DROOP = lines_between("* droop from 1.32 V to 0.85 V", "print droop085_asserts")
 
 
 def por_n(*edges_us, high=1.2):
-    """por_n between each rise and the next fall, low elsewhere."""
-    points = "0 0"
-    for rise, fall in edges_us:
-        points += f" {rise}u 0 {rise + 0.001}u {high}"
-        if fall is not None:
-            points += f" {fall}u {high} {fall + 0.001}u 0"
-    return f"vpor por_n 0 pwl({points})"
+    return pulses("por_n", edges_us, high)
 
 
 def run(tmp_path, block, stand_in, setup=()):

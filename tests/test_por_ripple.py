@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from ngspice_run import run_deck
+from stand_ins import pulses
 
 ROOT = Path(__file__).resolve().parents[1]
 FIRST = "* releases under ripple"
@@ -23,12 +24,7 @@ def run(tmp_path, stand_in):
 
 def por_pulses(*edges_us):
     """por_n follows the rail between each rise and the next fall."""
-    points = "0 0"
-    for rise, fall in edges_us:
-        points += f" {rise}u 0 {rise + 0.001}u 1.0"
-        if fall is not None:
-            points += f" {fall}u 1.0 {fall + 0.001}u 0"
-    return f"vpor por_n 0 pwl({points})"
+    return pulses("por_n", edges_us, 1.0)
 
 
 def test_one_release_counts_one(tmp_path):

@@ -7,7 +7,8 @@ from ngspice_run import run_deck
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None, early_bump=""):
+def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None, early_bump="",
+                t_stop="11u"):
     """A 10 us ramp to 1.2 V (0.895 V at 7.458 us), compare phases ending every 40 ns."""
     glitch = ""
     if reset_glitch_us is not None:
@@ -26,6 +27,7 @@ def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None, e
         "xdut stand_in",
         ".control",
         "tran 1n 11u",
+        f"let t_stop = {t_stop}",
         (ROOT / "benches/reset_measure.inc").read_text(),
         ".endc",
         ".end",
@@ -53,8 +55,17 @@ def test_reset_glitch_above_0p7_volt_is_not_held(tmp_path):
 
 def test_reset_that_never_rises_fails(tmp_path):
     figures, log = run_measure(tmp_path, 6.0, 20.0)
-    assert "confirmations" not in figures
-    assert "rror" in log or "failed" in log
+    assert figures["confirmations"] == -1
+    assert figures["held"] == 0
+    assert "not found" in log
+
+
+def test_por_that_never_clears_fails(tmp_path):
+    figures, log = run_measure(tmp_path, 20.0, 7.54)
+    assert figures["confirmations"] == -1
+    assert figures["held"] == 0
+    assert figures["por_release_v"] == -1
+    assert "not found" in log
 
 
 def test_crossing_near_zero_rail_is_ignored(tmp_path):
@@ -67,3 +78,11 @@ def test_reset_crossing_below_0p7_volt_is_not_the_release(tmp_path):
     figures, _ = run_measure(tmp_path, 6.0, 7.54, reset_glitch_us=4.0)
     assert figures["confirmations"] == 2
     assert figures["held"] == 1
+
+
+def test_transient_that_stopped_early_fails(tmp_path):
+    figures, log = run_measure(tmp_path, 6.0, 7.54, t_stop="20u")
+    assert figures["confirmations"] == -1
+    assert figures["held"] == 0
+    assert "stopped early" in log
+

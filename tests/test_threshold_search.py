@@ -63,3 +63,18 @@ def test_missing_decision_node_fails(tmp_path):
     figures, log = run_search(tmp_path, 0.0, 0.0, 0.0, read_node="no_such_node")
     assert "rror" in log
     assert all(abs(value) > 50 for value in figures.get("err_c0_mv", [99]))
+
+
+def test_centre_near_the_trip_point_costs_two_probes(tmp_path):
+    # tap 0 bisects +-8 mV in 5 probes, and every later tap walks from a centre within 0.5 mV
+    figures, log = run_search(tmp_path, 0.0031, 0.0, 0.0, level_tap0=1, level_tap1=0)
+    assert figures["err_c3_mv"][0] == pytest.approx(3.1, abs=0.3)
+    assert "probes run: 21" in log
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_walk_beyond_two_millivolts_bisects(tmp_path, sign):
+    # a 6 mV step from tap 0 to tap 1 leaves the walk of tap 1 after 2 mV in either direction
+    figures, _ = run_search(tmp_path, 0.0, sign * 0.006, 0.0, level_tap0=1, level_tap1=0)
+    assert figures["err_c1_mv"][0] == pytest.approx(sign * 6, abs=0.3)
+    assert figures["err_c7_mv"][0] == pytest.approx(sign * 42, abs=0.3)

@@ -29,10 +29,10 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 
 ## Bench conventions
 
-Benches drive the rail through 1 Ohm with 1 nF of decoupling, which stands for the tile's own, from one include (`benches/rail.inc`). `vref` is driven through 5 kOhm and every logic input through a kit buffer. The drivers and the output loads stand for the tile's logic and run from a supply that follows the rail, so their current is not counted as the monitor's. Clocks and modes come from pulse and PWL sources with real edges, and a bench that changes mode passes its two clocks through a kit multiplexer while the fast clock is low.
+Benches drive the rail through 1 Ohm with 1 nF of decoupling, which stands for the tile's own, from one include (`benches/rail.inc`). The ripple bench puts its ripple between the decoupled rail and the monitor's VDD pin, so the pin carries the 100 ps edges of the specification. `vref` is driven through 5 kOhm and every logic input through a kit buffer. The drivers and the output loads stand for the tile's logic and run from a supply that follows the rail, so their current is not counted as the monitor's. Clocks and modes come from pulse and PWL sources with real edges, and a bench that changes mode passes its two clocks through a kit multiplexer while the fast clock is low.
 
-Threshold benches drive the phases from the bench, with the slow-mode timing of a 200 ns oscillator period. Every probe is its own transient from the same mismatch draw, so no run is paused. A fast-mode probe is two conversions, of which the second is read. A slow-mode probe is one burst from the operating point with both headers off, which is the state after a long time between bursts. The probes use trapezoidal integration at reltol 1e-5, which matched gear at reltol 1e-6 at every corner (see the note on the solver's tolerances).
+Threshold benches drive the phases from the bench, with the slow-mode timing of a 200 ns oscillator period. Every probe is its own transient from the same mismatch draw, so no run is paused. A fast-mode probe is two conversions, of which the second is read. A slow-mode probe is one burst from the operating point with the slow header on, since its 650 ns auto-zero settles from any start. Each tap after the first is searched by a walk in 0.5 mV steps from the error that the previous taps predict, and the first by bisection. The probes use trapezoidal integration at reltol 3e-5, whose thresholds agreed within 0.5 mV with reltol 1e-5 at every corner, which in turn matched gear at reltol 1e-6 (see the note on the solver's tolerances).
 
-The benches around the whole monitor use gear at reltol 1e-3, set once in the bench harness. The function, ripple, reset and slow-mode droop and current benches run the logic in d_cosim, with a 1 ns output delay that stands for the gates' clock-to-output delay. `droop_fast` and `current_fast` run the synthesised gate netlist, so that the logic's own fast-mode current and its timing at a 0.85 V rail are real, with short windows. The gate netlist stopped ngspice in every slow-mode run tried (see the note on gate-level slow-mode benches). The current, droop and ripple benches start their clock at 6.2 us and the function bench its fast clock at 6.12 us, after the power-on reset has released at every corner (5.4 us at slow_cold on a 1 us ramp), because conversions before that cost run time and test nothing that those rows measure. The reset benches clock the logic from the start.
+The benches around the whole monitor use gear at reltol 1e-3, set once in the bench harness. The function, ripple, reset and slow-mode droop and current benches run the logic in d_cosim, with a 1 ns output delay that stands for the gates' clock-to-output delay. `droop_fast` and `current_fast` run the synthesised gate netlist, so that the logic's own fast-mode current and its timing at a 0.85 V rail are real, with short windows. The gate netlist stopped ngspice in every slow-mode run tried (see the note on gate-level slow-mode benches). The current and droop benches start their clock at 6.2 us, the ripple bench at 7.2 us and the function bench its fast clock at 6.12 us, after the power-on reset has released at every corner (`por_block` gives 2.8 to 6.0 us after the rail reaches the release level), because conversions before that cost run time and test nothing that those rows measure. The reset benches clock the logic from the start.
 
 The function bench first measures the falling threshold and the release point of code 3 on ramps of 80 mV/us with the circuit's own decisions. Two sample-and-hold nodes of the bench keep the rail at the flag edges, and the checks inside the hysteresis band then place the rail midway between them, so they hold for any threshold within the specification's 20 mV. It is one transient, because the logic in d_cosim runs once in an ngspice process (see the note on the function bench in one transient). Every other check keeps its rail at least 25 mV from the nominal threshold.
