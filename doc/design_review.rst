@@ -252,4 +252,11 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
        which is the static threshold of the specification, and a droop or ripple across a
        conversion is left to the droop, ripple and function benches.
      - note on the cost of a threshold probe, ``thr_fast`` at slow_hot, pending
-
+   * - T20
+     - At reltol 3e-5 one fast probe of slow_hot sample 6 stopped ngspice 15.4 ns into its
+       first auto-zero. Its retry on half the step finished, but the error in the log voids
+       the whole run, so the sample has no figure. At reltol 1e-5 the same probe ran through.
+     - minor
+     - None yet. The choice between reltol 1e-5 for ``thr_fast`` and its cost is open (note
+       on the CPU time of CI).
+     - ``thr_fast`` at slow_hot, pending

@@ -18,48 +18,49 @@ Headsag is a sampled brown-out and supply monitor for the 1.2 V core rail of a p
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-20, of commit 682d714, on the schematic with estimated wire loads (no block is drawn yet). Rows that are not met stand in `signoff/pending` with their figures and causes. The run's verdict was SIGNOFF FAIL, because a pending row had nothing left under it (the slow-mode thresholds) and the ripple row was missed at slow_cold. The pending list was then set from its report, and the ripple deck went back to the one that starts its ripple at 0 (see below). SIGNOFF OPEN, the best verdict that the pending list allows, is not a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME started on 2026-12-20, of commit 9903b39, on the schematic with estimated wire loads (no block is drawn yet). Its verdict was SIGNOFF OPEN: every row that missed stands in `signoff/pending` with its figures and causes. SIGNOFF OPEN is not a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
 
 | Row | Limit | Result (schematic) |
 |---|---|---|
-| Threshold error, fast mode | within 20 mV | -11.5 to -0.4 mV at typ, -5.2 to +1.8 mV at fast_cold, -31.3 to -0.7 mV at slow_cold, -69.7 to +58.4 mV at slow_hot, so code 0 misses at both slow corners |
+| Threshold error, fast mode | within 20 mV | -11.1 to -0.4 mV at typ, -5.2 to +1.8 mV at fast_cold, -31.5 to -0.4 mV at slow_cold, -69.2 to +58.3 mV at slow_hot over seven samples, so code 0 misses at both slow corners; slow_hot sample 6 gave no value (a probe stopped ngspice) |
 | Threshold error, slow mode | within 20 mV | -1.3 to +5.2 mV at every corner |
-| Hysteresis, fast mode | 10 to 30 mV | 20.0 to 29.5 mV in every sample except two at slow_hot, which reach -8.0 mV |
+| Hysteresis, fast mode | 10 to 30 mV | 20.0 to 29.0 mV in every sample except some at slow_hot, which reach -8.5 mV |
 | Hysteresis, slow mode | 10 to 30 mV | 19.5 to 20.5 mV |
 | Droop flagged, fast mode | at most 200 ns | 122.9 to 123.4 ns at typ, slow_hot and fast_cold, not flagged by the end of the run at slow_cold |
-| Droop flagged, slow mode | at most 150 us | 88.6 us at typ, slow_hot and slow_cold, and at fast_cold the POR resets the monitor on the droop |
-| Ripple, false flags | 0 | 2 at slow_cold and 0 elsewhere in the CI run, with the ripple started late; with the ripple from 0 again, 0 at every corner in runs of the bench alone (signoff sim) |
+| Droop flagged, slow mode | at most 150 us | 88.6 us at every corner |
+| Ripple, false flags | 0 | 0 at every corner, with the ripple at the VDD pin |
 | Reset held and confirmations, 10 us ramp | held, at least 2 | held, 2 at every corner |
 | Reset held and confirmations, 1 ms ramp | held, at least 2 | held, 2 or 3 at every corner |
 | Supply current, fast mode, 1.2 V 27 C | at most 90 uA | 44.8 to 50.8 uA |
 | Supply current, slow mode, 1.2 V 27 C | at most 2 uA | 0.39 to 0.50 uA, without the logic's own current |
 | Whole monitor, typical | 0 failures | 0 |
-| Whole monitor, every corner | 0 failures | 0 at typ and fast_cold, 2 at slow_hot, 1 at slow_cold |
+| Whole monitor, every corner | 0 failures | 0 at typ, fast_cold and slow_cold, 2 at slow_hot |
 | Phase margin of each auto-zero loop | at least 45 deg | 98.0 to 132.0 deg |
 | First-stage self-bias error after enable | at most 1 mV | 0.0005 mV at most |
 | Model, logic bench, reset test, flow | | not built yet |
 
-The project's own rows were met at every corner in the same run: comparator resolution 6.6 ns at slow_cold and 0.88 V (budget 15 ns), alpha at most 0.118 (budget 0.25), auto-zero settling at most 0.64 mV, an unresolved comparator latched as a trip in both modes, plate settling at most 8.0 ns, non-overlap at least 0.506 ns, the oscillator period at 0.88 V at most 493 ns, and the POR released at 0.619 to 0.770 V with 45 to 64 mV of hysteresis, once only under 97 MHz ripple, after dips to 0.4 V and 0.5 V, and 2.7 to 6.0 us after reaching its level.
+The project's own rows were met at every corner in the same run: comparator resolution 6.6 ns at slow_cold and 0.88 V (budget 15 ns), alpha at most 0.118 (budget 0.25), auto-zero settling at most 0.64 mV, an unresolved comparator latched as a trip in both modes, plate settling at most 8.0 ns, non-overlap at least 0.506 ns, the oscillator period at 0.88 V at most 493 ns, and the POR released at 0.620 to 0.765 V with 45 to 64 mV of hysteresis, once only under 97 MHz ripple, after dips to 0.4 V and 0.5 V and after a dip 0.5 us after its release, not at all on a droop to 0.85 V, and 2.8 to 6.0 us after reaching its level.
 
-Every threshold run gave its figures in this run, with no ngspice error: the probes now skip the direct Newton iteration of the operating point, which had failed at slow_cold (note on the probe's operating point). The fast-mode thresholds at the slow corners are the main open item. At slow_cold they sit about 10 to 24 mV below the slow-mode ones, and at slow_hot two mismatch samples latched trips far above their thresholds at the lowest codes, because the comparator's output drifts during the compare and the latch decides in a race with the start of auto-zero (note on marginal decisions at slow_hot). The whole-monitor failures at the slow corners follow from the mode difference and from the POR (see the pending list).
+The POR now detects a dip from a stored rail level and decides on the rail's own level (note on POR dip detection), which mended the slow-mode droop at fast_cold and the whole monitor at slow_cold. The fast-mode thresholds at the slow corners are the main open item. At slow_cold they sit up to about 24 mV below the slow-mode ones, and at slow_hot some mismatch samples latched trips far above their thresholds at the lowest codes. One auto-zero phase does not clear the compare before it: a conversion 10 mV above the probe's rail moved the next threshold by up to 35 mV at slow_hot (note on the cost of a threshold probe). The whole-monitor failures at slow_hot follow from the difference between the modes there.
 
 ## Run time
 
 | Bench | Runs | Share of the run time |
 |---|---|---|
-| thr_fast | 32 | 262 min |
-| thr_slow | 32 | 126 min |
-| ripple | 4 | 107 min |
-| function | 4 | 65 min |
-| droop_fast | 4 | 31 min |
+| thr_fast | 32 | 167 min |
+| ripple | 4 | 108 min |
+| thr_slow | 32 | 72 min |
+| function | 4 | 60 min |
+| droop_fast | 4 | 37 min |
 | current_fast | 4 | 30 min |
-| reset_fast | 4 | 23 min |
-| droop_slow | 4 | 16 min |
-| reset_slow | 4 | 16 min |
-| current_slow | 4 | 11 min |
-| block benches, stability, start-up | 24 | 16 min |
+| reset_fast | 4 | 22 min |
+| droop_slow | 4 | 18 min |
+| por_block | 4 | 15 min |
+| reset_slow | 4 | 15 min |
+| current_slow | 4 | 12 min |
+| other block benches, stability, start-up | 20 | 6 min |
 
-The shares are the wall times of each run folder of that CI run, added up, with eight runs at a time on 8 cores. The whole `.ci/run` took 94 minutes and 681 CPU-minutes (user and system time of the run and its children). The earlier CI run of commit daa7573 took 527 CPU-minutes on a machine that was not compared with this one. That is above the 480 CPU-minute ceiling as well as the 240 aimed at, so it is not met. The threshold searches are two thirds of it, and a probe's cost is set by its phase edges at converged settings (note on the cost of a threshold probe). During its first 25 minutes POR block runs of another working copy shared the machine, which lengthens the threshold shares a little.
+The shares are the wall times of each run folder of that CI run, added up, with eight runs at a time on 8 cores. The whole `.ci/run` took 75 minutes and 558 CPU-minutes (user and system time of the run and its children), against 681 CPU-minutes for commit 682d714 on the same machine. That is above the 480 CPU-minute ceiling as well as the 240 aimed at, so it is not met and stands in the pending list. The note on the CPU time of CI keeps the three attempts and what was tried and not kept.
 
 ## Use
 

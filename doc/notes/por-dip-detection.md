@@ -91,4 +91,4 @@ A fall much slower than 5 us would let the store follow the rail, and then only 
 
 The rest level of `kick` (0.07 to 0.25 V) is set by leakage currents of a few picoamperes and sets the current of the decision NMOS. It moved with the size of the reset diodes in ways that did not follow their width.
 
-`droop_slow` and the other monitor benches have not been run with this circuit.
+In the CI run of 9903b39 (schematic) the whole monitor with this circuit met `droop_slow` at every corner, the reset rows on both ramps, and `function` at typ, fast_cold and slow_cold, where the dip to 0.5 V soon after a release had not been caught before. At slow_hot `function` still fails twice, for a reason of the comparator's modes (pending list).
