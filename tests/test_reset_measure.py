@@ -85,4 +85,3 @@ def test_transient_that_stopped_early_fails(tmp_path):
     assert figures["confirmations"] == -1
     assert figures["held"] == 0
     assert "stopped early" in log
-
