@@ -5,7 +5,7 @@ CONFIG := signoff/headsag.toml
 RTL := rtl/headsag_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all logic gates function test lock clean
+.PHONY: all logic gates function flow logic-bench test lock clean
 
 all: logic gates function
 
@@ -27,6 +27,14 @@ build/gates/headsag_ctrl.json: $(RTL) scripts/synth.ys build/lib/typ.lib
 
 build/gates/headsag_ctrl_gates.sp: build/gates/headsag_ctrl.json scripts/gates2spice.py
 	python3 scripts/gates2spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
+
+# control logic through the stock OpenROAD flow, with its slacks and violations
+flow:
+	flow/run_flow.sh
+
+# logic bench and reset test in Icarus
+logic-bench:
+	python3 scripts/logic_bench.py
 
 # whole monitor at typical
 function: logic gates

@@ -1,11 +1,11 @@
 // Conversion control of the Headsag supply monitor.
 //
 // In fast mode one conversion takes one clk cycle: auto-zero while clk is high, compare while it
-// is low, strobe on the rising edge. In slow mode every rising clk edge starts a burst that runs
-// on the gated burst oscillator: auto-zero for three oscillator periods and more, compare for
-// one, strobe, then everything off with the switches left in auto-zero. The decision that the
-// latch holds is counted at the next clk edge, and two equal decisions in a row move flag.
-// The tap follows the confirmed state (flag), so one noisy conversion cannot step it.
+// is low, strobe on the rising edge. In slow mode a rising clk edge starts a burst on the gated
+// burst oscillator when none is running: auto-zero for three oscillator periods and more, compare
+// for one, strobe, compare held until the next falling oscillator edge, then auto-zero and
+// everything off at the next rising one. Every finished conversion is counted once at a later clk
+// edge, and two equal decisions in a row move flag, which the tap follows.
 
 `timescale 1ns / 1ps
 
@@ -17,7 +17,6 @@ module headsag_ctrl (
     input  logic       trip,
     input  logic       osc,
     output logic       az,
-    output logic       cmp,
     output logic       strobe,
     output logic       hdr_fast_n,
     output logic       hdr_slow_n,
@@ -45,17 +44,42 @@ module headsag_ctrl (
         end
     end
 
-    // mode and code, taken at the clk edge
-    logic fast_q;
+    // burst handshake: clk toggles the request, the oscillator domain toggles the acknowledge
+    logic burst_request, burst_acknowledge, acknowledge_seen;
+    logic burst, burst_idle;
+
+    assign burst = burst_request ^ burst_acknowledge;
+    assign burst_idle = burst_request == acknowledge_seen;
+
+    // Taken on the falling clk edge, so that a burst that ended during a slow clk period is seen
+    // idle at the next rising edge, with half a period for the sample to settle. The fast strobe
+    // enable changes only while clk is low, so no strobe pulse is cut short at a change of mode.
+    logic fast_q, fast_strobe;
+
+    always_ff @(negedge clk or negedge por_n) begin
+        if (!por_n) begin
+            acknowledge_seen <= 1'b0;
+            fast_strobe <= 1'b0;
+        end else begin
+            acknowledge_seen <= burst_acknowledge;
+            fast_strobe <= fast_q;
+        end
+    end
+
+    // mode and code, taken at a clk edge with no burst running
+    // A burst always runs to its end, and fast mode begins at the first clk edge after it.
+    logic fast_next;
     logic [2:0] thr_q;
+
+    assign fast_next = fast & run & (fast_q | burst_idle);
 
     always_ff @(posedge clk or negedge por_n) begin
         if (!por_n) begin
             fast_q <= 1'b0;
             thr_q <= 3'd0;
         end else begin
-            fast_q <= fast & run;
-            thr_q <= thr;
+            fast_q <= fast_next;
+            if (burst_idle) thr_q <= thr;
         end
     end
 
@@ -67,55 +91,68 @@ module headsag_ctrl (
 
     always_ff @(posedge clk or negedge por_n) begin
         if (!por_n) warm_count <= 3'd0;
-        else if (fast & run & !fast_q) warm_count <= 3'(WarmCycles);
+        else if (fast_next & !fast_q) warm_count <= 3'(WarmCycles);
         else if (warm) warm_count <= warm_count - 3'd1;
     end
 
-    // slow-mode burst: clk toggles the request, the oscillator domain toggles the acknowledge
-    logic burst_request, burst_acknowledge, burst;
+    // slow-mode burst start and its pending decision
+    // No burst starts on the first slow edge after fast mode, so the last fast decision is
+    // counted before a burst can replace it in the latch.
+    logic slow_start, burst_pending, slow_compared;
 
-    assign burst = burst_request ^ burst_acknowledge;
+    assign slow_start = run & !fast & !fast_q & burst_idle;
+    assign slow_compared = burst_pending & burst_idle;
 
     always_ff @(posedge clk or negedge por_n) begin
-        if (!por_n) burst_request <= 1'b0;
-        else if (run & !fast) burst_request <= !burst_request;
+        if (!por_n) begin
+            burst_request <= 1'b0;
+            burst_pending <= 1'b0;
+        end else begin
+            if (slow_start) burst_request <= !burst_request;
+            burst_pending <= slow_start | (burst_pending & !burst_idle);
+        end
     end
 
-    // burst sequencer, clocked only while the oscillator runs
-    logic [2:0] osc_count;
-    logic slow_cmp, slow_strobe;
-    logic [2:0] osc_next;
+    // burst sequencer, clocked only while the oscillator runs, cleared between bursts
+    logic [2:0] osc_count, osc_next;
+    logic compare_on, strobe_on, compare_off;
 
     assign osc_next = osc_count + 3'd1;
 
-    always_ff @(posedge osc or negedge por_n) begin
-        if (!por_n) begin
+    always_ff @(posedge osc or negedge burst) begin
+        if (!burst) begin
             osc_count <= 3'd0;
-            slow_cmp <= 1'b0;
-            slow_strobe <= 1'b0;
-            burst_acknowledge <= 1'b0;
-        end else if (osc_next == 3'(DoneEdge)) begin
-            osc_count <= 3'd0;
-            slow_cmp <= 1'b0;
-            slow_strobe <= 1'b0;
-            burst_acknowledge <= burst_request;
+            compare_on <= 1'b0;
+            strobe_on <= 1'b0;
         end else begin
             osc_count <= osc_next;
-            slow_cmp <= osc_next == 3'(CompareEdge);
-            slow_strobe <= osc_next == 3'(StrobeEdge);
+            compare_on <= osc_next >= 3'(CompareEdge);
+            strobe_on <= osc_next >= 3'(StrobeEdge);
         end
     end
 
+    always_ff @(posedge osc or negedge por_n) begin
+        if (!por_n) burst_acknowledge <= 1'b0;
+        else if (osc_next == 3'(DoneEdge)) burst_acknowledge <= burst_request;
+    end
+
+    // compare held through the strobe, auto-zero from the falling edge after it
+    always_ff @(negedge osc or negedge burst) begin
+        if (!burst) compare_off <= 1'b0;
+        else if (strobe_on) compare_off <= 1'b1;
+    end
+
     // phases
+    // The slow terms are gated by burst, which falls before the sequencer clears.
+    logic slow_compare, slow_strobe;
+
+    assign slow_compare = burst & compare_on & !compare_off;
+    assign slow_strobe = burst & strobe_on & !compare_off;
+
     always_comb begin
-        if (fast_q) begin
-            az = clk | warm;
-            strobe = clk;
-        end else begin
-            az = !slow_cmp;
-            strobe = slow_strobe;
-        end
-        cmp = !az;
+        if (fast_q) az = clk | warm;
+        else az = !slow_compare;
+        strobe = (clk & fast_strobe) | slow_strobe;
     end
 
     assign hdr_fast_n = !fast_q;
@@ -123,16 +160,11 @@ module headsag_ctrl (
     assign osc_en = burst;
 
     // which conversion the latch holds at this edge
-    logic fast_compared, slow_compared;
+    logic fast_compared;
 
     always_ff @(posedge clk or negedge por_n) begin
-        if (!por_n) begin
-            fast_compared <= 1'b0;
-            slow_compared <= 1'b0;
-        end else begin
-            fast_compared <= fast_q & !warm;
-            slow_compared <= run & !fast;
-        end
+        if (!por_n) fast_compared <= 1'b0;
+        else fast_compared <= fast_q & !warm;
     end
 
     // two-decision confirmation

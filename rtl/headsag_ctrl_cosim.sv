@@ -4,7 +4,7 @@
 
 module headsag_ctrl_cosim (
     input  logic [7:0]  in_bus,
-    output logic [15:0] out_bus
+    output logic [14:0] out_bus
 );
 
     headsag_ctrl ctrl (
@@ -14,8 +14,7 @@ module headsag_ctrl_cosim (
         .por_n(in_bus[2]),
         .trip(in_bus[1]),
         .osc(in_bus[0]),
-        .az(out_bus[15]),
-        .cmp(out_bus[14]),
+        .az(out_bus[14]),
         .strobe(out_bus[13]),
         .hdr_fast_n(out_bus[12]),
         .hdr_slow_n(out_bus[11]),

@@ -8,7 +8,7 @@ import sys
 
 PORT_ORDER = [
     "clk", "fast", "thr[2]", "thr[1]", "thr[0]", "por_n", "trip", "osc",
-    "az", "cmp", "strobe", "hdr_fast_n", "hdr_slow_n", "osc_en",
+    "az", "strobe", "hdr_fast_n", "hdr_slow_n", "osc_en",
     "seg_vss[8]", "seg_vss[7]", "seg_vss[6]", "seg_vss[5]",
     "seg_vss[4]", "seg_vss[3]", "seg_vss[2]", "seg_vss[1]",
     "flag", "rst_n",

@@ -1,0 +1,9 @@
+# Port budgets against the built tree, then the timing repair that the CTS step skips
+set ::clock_tree_built 1
+source $::env(HEADSAG_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose
