@@ -10,9 +10,9 @@ Vaz_bias azb 0 0.3
 
 * logic sources and kit buffers
 Vaz az_in 0 pwl(0 {vdd})
-Vcmp cmp_in 0 pwl(0 0)
+Vrel rel_in 0 pwl(0 {vdd})
 Xbuf_az az az_in vlogic 0 sg13g2_buf_1
-Xbuf_cmp cmp cmp_in vlogic 0 sg13g2_buf_1
+Xbuf_rel released_n rel_in vlogic 0 sg13g2_buf_1
 Xbuf_az_switch az_gate az_in vlogic 0 sg13g2_buf_1
 Vseg1 s1 0 pwl(0 0)
 Vseg2 s2 0 pwl(0 0)
@@ -32,7 +32,7 @@ Xbuf_s7 seg_vss7 s7 vlogic 0 sg13g2_buf_1
 Xbuf_s8 seg_vss8 s8 vlogic 0 sg13g2_buf_1
 
 * device under test, plate currents sensed between the blocks
-Xsw az cmp seg_vss1 seg_vss2 seg_vss3 seg_vss4 seg_vss5 seg_vss6 seg_vss7 seg_vss8
+Xsw az released_n seg_vss1 seg_vss2 seg_vss3 seg_vss4 seg_vss5 seg_vss6 seg_vss7 seg_vss8
 + sw_fix sw_base sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 vref vdd 0 switches
 Vsense_fix sw_fix bot_fix 0
 Vsense_base sw_base bot_base 0
@@ -85,7 +85,7 @@ let vconv = vector(9)
 let kconv = vector(9)
 let rail_pts = vector(34)
 let az_pts = vector(122)
-let cmp_pts = vector(122)
+let rel_pts = vector(122)
 let seg_pts = vector(34)
 let level = vector(9)
 let worst_settle = 0
@@ -143,19 +143,21 @@ while r < 2
   alter @vrail[pwl] = rail_pts
   alter @vlogic[pwl] = rail_pts
 
-* az and cmp with rail-level highs
+* az and the comparator's release with rail-level highs
+* The comparator releases the plates once its stages are free, 6 ns after az falls here, about
+* its delay at the slow corners.
   let az_pts[0] = 0
   let az_pts[1] = vconv[0]
   let az_pts[2] = 1.0e-9
   let az_pts[3] = vconv[0]
   let az_pts[4] = 1.1e-9
   let az_pts[5] = 0
-  let cmp_pts[0] = 0
-  let cmp_pts[1] = 0
-  let cmp_pts[2] = 1.0e-9
-  let cmp_pts[3] = 0
-  let cmp_pts[4] = 1.1e-9
-  let cmp_pts[5] = vconv[0]
+  let rel_pts[0] = 0
+  let rel_pts[1] = vconv[0]
+  let rel_pts[2] = 7.0e-9
+  let rel_pts[3] = vconv[0]
+  let rel_pts[4] = 7.1e-9
+  let rel_pts[5] = 0
   let p = 6
   let n = 0
   while n <= nconv
@@ -177,30 +179,30 @@ while r < 2
     let az_pts[p + 5] = vbefore
     let az_pts[p + 6] = 26.05e-9 + 40e-9 * n
     let az_pts[p + 7] = vnow
-    let cmp_pts[p] = 21.0e-9 + 40e-9 * n
-    let cmp_pts[p + 1] = vbefore
-    let cmp_pts[p + 2] = 21.1e-9 + 40e-9 * n
-    let cmp_pts[p + 3] = 0
-    let cmp_pts[p + 4] = 25.05e-9 + 40e-9 * n
-    let cmp_pts[p + 5] = 0
-    let cmp_pts[p + 6] = 26.05e-9 + 40e-9 * n
-    let cmp_pts[p + 7] = 0
+    let rel_pts[p] = 21.0e-9 + 40e-9 * n
+    let rel_pts[p + 1] = 0
+    let rel_pts[p + 2] = 21.1e-9 + 40e-9 * n
+    let rel_pts[p + 3] = vbefore
+    let rel_pts[p + 4] = 25.05e-9 + 40e-9 * n
+    let rel_pts[p + 5] = vbefore
+    let rel_pts[p + 6] = 26.05e-9 + 40e-9 * n
+    let rel_pts[p + 7] = vnow
     let p = p + 8
     if n < nconv
       let az_pts[p] = 41.0e-9 + 40e-9 * n
       let az_pts[p + 1] = vnow
       let az_pts[p + 2] = 41.1e-9 + 40e-9 * n
       let az_pts[p + 3] = 0
-      let cmp_pts[p] = 41.0e-9 + 40e-9 * n
-      let cmp_pts[p + 1] = 0
-      let cmp_pts[p + 2] = 41.1e-9 + 40e-9 * n
-      let cmp_pts[p + 3] = vnow
+      let rel_pts[p] = 47.0e-9 + 40e-9 * n
+      let rel_pts[p + 1] = vnow
+      let rel_pts[p + 2] = 47.1e-9 + 40e-9 * n
+      let rel_pts[p + 3] = 0
       let p = p + 4
     end
     let n = n + 1
   end
   alter @vaz[pwl] = az_pts
-  alter @vcmp[pwl] = cmp_pts
+  alter @vrel[pwl] = rel_pts
 
 * segment inputs: high puts the segment on VSS
   let i = 1

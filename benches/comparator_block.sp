@@ -2,21 +2,27 @@ comparator block at a 0.88 V rail, fast then slow mode
 
 .param rail=0.88
 .param mode=0
-.param dstep=28m
+.param overdrive=50m
 .param taz0={mode == 0 ? 40n : 300n}
 .param tcmp={mode == 0 ? 20n : 200n}
 .param taz={mode == 0 ? 20n : 600n}
+* slow mode holds compare half an oscillator period past the strobe
+.param thold={mode == 0 ? 0 : 100n}
 .param s1={taz0}
 .param s2={s1+tcmp+taz}
 .param s3={s2+tcmp+taz}
+* The reference sets code 0's threshold at 0.90 V VREF / 0.6 V, so it places the rail 50 mV below
+* (trip) and above (clear) the threshold while the rail holds still.
+.param vref_trip={0.6*(rail+overdrive)/0.9}
+.param vref_clear={0.6*(rail-overdrive)/0.9}
 .option method=gear reltol=1e-4
 
 vrail vdd 0 {rail}
 
 * Logic side, through kit buffers
-vclk azsrc 0 pwl(0 {rail} {s1} {rail} {s1+0.1n} 0 {s1+tcmp} 0 {s1+tcmp+0.1n} {rail}
-+ {s2} {rail} {s2+0.1n} 0 {s2+tcmp} 0 {s2+tcmp+0.1n} {rail}
-+ {s3} {rail} {s3+0.1n} 0 {s3+tcmp} 0 {s3+tcmp+0.1n} {rail})
+vclk azsrc 0 pwl(0 {rail} {s1} {rail} {s1+0.1n} 0 {s1+tcmp+thold} 0 {s1+tcmp+thold+0.1n} {rail}
++ {s2} {rail} {s2+0.1n} 0 {s2+tcmp+thold} 0 {s2+tcmp+thold+0.1n} {rail}
++ {s3} {rail} {s3+0.1n} 0 {s3+tcmp+thold} 0 {s3+tcmp+thold+0.1n} {rail})
 * Strobe on each compare end, and once late in the first AZ to read a comparator held at its trip point
 vstb stbsrc 0 pwl(0 {rail} 1n {rail} 1.1n 0 {0.75*s1} 0 {0.75*s1+0.1n} {rail} {0.75*s1+5n} {rail} {0.75*s1+5.1n} 0
 + {s1+tcmp} 0 {s1+tcmp+0.1n} {rail} {s1+tcmp+5n} {rail} {s1+tcmp+5.1n} 0
@@ -31,20 +37,24 @@ xbhf hdr_fast_n fastsrc vdd 0 sg13g2_buf_1
 xbhs hdr_slow_n slowsrc vdd 0 sg13g2_buf_1
 xbpr por_n porsrc vdd 0 sg13g2_buf_1
 
-* Array stand-in: the step arrives 2.5 ns after az falls, as the switches release late
-vbot botsrc 0 pwl(0 0.6 {s1+2.5n} 0.6 {s1+3n} {0.6-dstep} {s1+tcmp+1.5n} {0.6-dstep} {s1+tcmp+2n} 0.6
-+ {s2+2.5n} 0.6 {s2+3n} {0.6+dstep} {s2+tcmp+1.5n} {0.6+dstep} {s2+tcmp+2n} 0.6
-+ {s3+2.5n} 0.6 {s3+3n} {0.6-dstep} {s3+tcmp+1.5n} {0.6-dstep} {s3+tcmp+2n} 0.6)
-rbot botsrc bot 1k
-xcin top bot cap_cmim w=18.25u l=18.25u
-xcrest top 0 cap_cmim w=7.3u l=7.3u
+* Reference through the bench's 5 kOhm. It steps halfway through each compare, once the plates
+* are driven, so that the next auto-zero meets a settled reference as in the monitor.
+vvref vrefsrc 0 pwl(0 {vref_trip} {s1+tcmp/2} {vref_trip} {s1+tcmp/2+0.1n} {vref_clear}
++ {s2+tcmp/2} {vref_clear} {s2+tcmp/2+0.1n} {vref_trip})
+rvref vrefsrc vref 5k
 
-xcmp top out az hdr_fast_n hdr_slow_n vdd 0 comparator
-xlat out strobe por_n hdr_fast_n hdr_slow_n trip vdd 0 out_latch
+* The array and its switches at code 0, so the plates move when the comparator releases them
+rseg seg 0 3k
+xsw az_late released_n seg seg seg seg seg seg seg seg
++ bot_fix bot_base bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 vref vdd 0 switches
+xatt top bot_fix bot_base bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 0 attenuator
+
+xcmp top out az az_late released_n pbias hdr_fast_n hdr_slow_n vdd 0 comparator
+xlat out strobe por_n pbias hdr_fast_n hdr_slow_n trip vdd 0 out_latch
 
 * Second latch for its switching level
 vprobe probe 0 0
-xlsw probe strobe por_n hdr_fast_n hdr_slow_n tripsw vdd 0 out_latch
+xlsw probe strobe por_n pbias hdr_fast_n hdr_slow_n tripsw vdd 0 out_latch
 
 .control
 set num_threads=1
@@ -58,9 +68,10 @@ tran 0.2n 160n
 meas tran ta when v(az)=0.44 fall=1
 meas tran tb when v(az)=0.44 fall=2
 meas tran tc when v(az)=0.44 fall=3
-meas tran ra when v(out)=0.44 rise=1 td=40n
-meas tran rb when v(out)=$vswf fall=1 td=80n
-meas tran rc when v(out)=0.44 rise=1 td=120n
+* the last crossing to the decided side before each strobe, past any kick of the release
+meas tran ra when v(out)=0.44 rise=last from=40n to=60n
+meas tran rb when v(out)=$vswf fall=last from=80n to=100n
+meas tran rc when v(out)=0.44 rise=last from=120n to=140n
 meas tran topref find v(top) at=39.9n
 meas tran topb find v(top) at=79.9n
 meas tran topc find v(top) at=119.9n
@@ -119,9 +130,9 @@ tran 1n 2400n
 meas tran ta when v(az)=0.44 fall=1
 meas tran tb when v(az)=0.44 fall=2
 meas tran tc when v(az)=0.44 fall=3
-meas tran ra when v(out)=0.44 rise=1 td=300n
-meas tran rb when v(out)=$vsws fall=1 td=1100n
-meas tran rc when v(out)=0.44 rise=1 td=1900n
+meas tran ra when v(out)=0.44 rise=last from=300n to=500n
+meas tran rb when v(out)=$vsws fall=last from=1100n to=1300n
+meas tran rc when v(out)=0.44 rise=last from=1900n to=2100n
 meas tran tripa find v(trip) at=505n
 meas tran tripb find v(trip) at=1305n
 meas tran tripc find v(trip) at=2105n

@@ -1,7 +1,7 @@
 * Reset figures, shared by reset_fast and reset_slow. Before this the deck has run the ramp and
 * set t_stop to the end of its transient.
 * held: rst_n stayed below half the rail from 0.7 V until the rail came within 25 mV of the
-* nominal release point (0.895 V, code 0). confirmations: compare phases that ended after the
+* nominal release point (0.895 V, code 0). confirmations: compare phases (az low) that ended after the
 * power-on reset cleared and the rail reached 0.895 V, and before rst_n rose. The 25 mV keep both
 * figures right for any release point within the specification's 20 mV.
 * Crossings of half the rail count only once the rail has passed 0.3 V, because both start
@@ -31,9 +31,9 @@ let window_start = por_cleared
 if rail_release > por_cleared
   let window_start = rail_release
 end
-let compare_high = v(xdut.cmp) gt v(half)
-let n = length(compare_high)
-let ends = compare_high[0,n-2] gt compare_high[1,n-1]
+let comparing = v(xdut.az) lt v(half)
+let n = length(comparing)
+let ends = comparing[0,n-2] gt comparing[1,n-1]
 let end_stamp = time[1,n-1]
 let inside = (end_stamp ge window_start) * (end_stamp le reset_released - 1n)
 let confirmations = mean(ends * inside) * (n - 1)

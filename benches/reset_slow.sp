@@ -15,7 +15,7 @@ vthr0 thr0_src 0 dc 0
 .option method=trap
 
 xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
-.save v(vdd) v(half) v(rst_n) v(xdut.por_n) v(xdut.cmp)
+.save v(vdd) v(half) v(rst_n) v(xdut.por_n) v(xdut.az)
 
 .control
 set num_threads=1

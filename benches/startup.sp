@@ -22,8 +22,8 @@ rbot botsrc bot 5k
 xcin top bot cap_cmim w=18.25u l=18.25u
 xcrest top 0 cap_cmim w=7.3u l=7.3u
 
-xcmp top out az hdr_fast_n hdr_slow_n vdd 0 comparator
-xlat out az por_n hdr_fast_n hdr_slow_n trip vdd 0 out_latch
+xcmp top out az az_late released_n pbias hdr_fast_n hdr_slow_n vdd 0 comparator
+xlat out az por_n pbias hdr_fast_n hdr_slow_n trip vdd 0 out_latch
 
 .control
 set num_threads=1

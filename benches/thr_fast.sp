@@ -3,7 +3,6 @@ Threshold error and hysteresis, fast mode
 * One conversion a period, auto-zero while az is high, compare while it is low, strobe
 * with az rising.
 vaz az_src 0 pulse(1.4 0 20n 100p 100p 19.9n 40n)
-vcmp cmp_src 0 pulse(0 1.4 20n 100p 100p 19.9n 40n)
 vst strobe_src 0 pulse(1.4 0 20n 100p 100p 19.9n 40n)
 vhf hdr_fast_src 0 dc 0
 vhs hdr_slow_src 0 dc 1.4

@@ -1,13 +1,13 @@
 Threshold error and hysteresis, slow mode
 
 * One burst a probe, timed as the logic times it with a 200 ns oscillator period: auto-zero to
-* 660 ns, compare for one period, strobe at 860 ns. The probe starts from the operating point, so
+* 660 ns, compare for one period, strobe at 860 ns, compare held half a period past the strobe.
+* The probe ends at 866 ns, before that auto-zero. The probe starts from the operating point, so
 * one burst is the whole history that a slow-mode decision has. The slow header is on from the
 * start: a header that turned on at 10 ns, as in a burst, gave the same thresholds at the four
 * corners, since 650 ns of auto-zero settles from either start (note on the cost of a threshold
 * probe).
-vaz az_src 0 pulse(1.4 0 660n 100p 100p 199.9n 900n)
-vcmp cmp_src 0 pulse(0 1.4 660n 100p 100p 199.9n 900n)
+vaz az_src 0 pulse(1.4 0 660n 100p 100p 299.9n 1300n)
 vst strobe_src 0 pulse(0 1.4 860n 100p 100p 20n 900n)
 vhf hdr_fast_src 0 dc 1.4
 vhs hdr_slow_src 0 dc 0

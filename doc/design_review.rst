@@ -260,3 +260,92 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - None yet. The choice between reltol 1e-5 for ``thr_fast`` and its cost is open (note
        on the CPU time of CI).
      - ``thr_fast`` at slow_hot, pending
+   * - W1
+     - At typ and 0.892 V stage 2 was released 1.4 ns after stage 1, while stage 1 still
+       rang, and the VREF gates opened later and kicked the floating top plate by 76 mV. The
+       chain was still moving at the strobe, and a 40 ns compare moved the fast-mode
+       threshold from 0.892 to 0.900 V.
+     - serious
+     - Stage 2 waits for stage 1 on a delay from the bias, stage 3 follows, and only then do
+       the VREF gates open (dummies in step) and the plates move. The fast headers run from a
+       constant-gm bias, so the chain is as fast at 0.88 V as at 1.32 V.
+     - ``settle`` (``settle_long``) at every corner, note on a sequenced release
+   * - W2
+     - Strobe and auto-zero started on one edge in both modes, with only the comparator's
+       1 ns close delay between the latch's decision and the chain's reset.
+     - serious
+     - Fast mode: the close delay drives the switches too (``az_late``), so the plates stay
+       driven and VREF off until the latch has decided. Slow mode: compare holds half an
+       oscillator period past the strobe.
+     - ``comparator_block``, ``settle``, the logic bench (auto-zero only after the strobe)
+   * - W3
+     - A slow-mode burst was cut off by the next clock edge, and its old decision was
+       counted again, so one spike raised ``flag``.
+     - serious
+     - A burst starts only when none runs and always runs to its end, and its decision is
+       counted once, after it has finished.
+     - ``logic_bench`` (mode and clock changes at every phase of a burst), fault
+       ``logic_one_decision``
+   * - W4
+     - CI took 558 CPU-minutes, and the rest of the specification adds about 110.
+     - serious
+     - Pending, see the row ``cpu_budget``.
+     - CPU figure of the clean-clone CI run in the README
+   * - W5
+     - At slow_cold a droop 50 mV below threshold tripped once and then read clear, because
+       the chain swung to the clear side first and was still climbing back at the strobe.
+     - serious
+     - W1's fix.
+     - ``droop_fast`` at slow_cold on the gate netlist
+   * - X1
+     - Stage 1's output time constant near 10 ns at slow_hot could not fit the settled
+       order into 20 ns.
+     - serious
+     - Constant-gm bias of the fast headers, stage 1 at about 18 uA, 14 fF coupling
+       capacitors into 2 um by 0.5 um stages.
+     - ``settle`` at slow_hot and slow_cold
+   * - X2
+     - One-conversion probes read 3 to 11 mV off because the operating point leaves the plate
+       drivers' floating stack nodes at other levels.
+     - serious
+     - Not yet taken up. The probes stay at two conversions.
+     - note on the cost of a threshold probe
+   * - X3
+     - The ripple bench could not meet a 60-minute budget.
+     - serious
+     - Not yet taken up.
+     - CPU figure of the clean-clone CI run in the README
+   * - T21
+     - With the VREF gates opened together with stage 1's release, the floating bottom plates
+       kept a net kick of 14 mV at typ until they were driven, stage 2 stored it, and it came
+       back as an offset once the plates moved.
+     - serious
+     - The VREF gates open only after the comparator is released.
+     - ``settle``, note on a sequenced release
+   * - T22
+     - Behind the source's 5 kOhm, the reference side of each VREF gate rose 150 mV as the
+       gates opened, so more than half of their channel charge reached the floating plates
+       and lifted the top plate by 12 mV at slow_hot before the drive.
+     - serious
+     - A 100 fF reservoir on VREF and dummies of 0.52 of their gates.
+     - ``settle``, note on the VREF gate kick
+   * - T23
+     - With the real array in the comparator block bench, the charge that the plates return
+       to the reference after a compare 50 mV from threshold left stage 1 5.3 mV from balance
+       after one auto-zero at slow_hot.
+     - serious
+     - A 6 um by 0.5 um auto-zero switch, a wider stage 1 input and a shorter close delay.
+     - ``comparator_az_settle`` at every corner, note on auto-zero after a compare far from
+       threshold
+   * - T24
+     - The bias's first start-up overshot and relaxed for 100 ns, so the first auto-zero after
+       an enable missed by 8.6 mV at slow_hot.
+     - serious
+     - A follower start-up into the NMOS diode and a faster bias loop.
+     - ``startup_az`` at every corner, note on start-up of the constant-gm bias
+   * - T25
+     - The comparator block bench read its resolve time at the first crossing after ``az``
+       fell, which with the new order is a kick early in the compare (2.2 ns at slow_cold).
+     - minor
+     - The bench reads the last crossing to the decided side before each strobe.
+     - ``comparator_resolve``

@@ -2,46 +2,52 @@
 
 * Input stage, AZ switch and dummy
 * The NMOS gate has its own port so that the stability bench can break the loop there.
-.subckt comparator_input gate top out sw dm hdr_fast_n hdr_slow_n vdd vss
-* L 0.5 um gives W/L 32 on the gate area of an 8 um by 1 um device, deeper in weak inversion for a lower alpha
-xn out gate vss vss sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* 10 uA at typ, L 4 um keeps the header saturated
-xpf out hdr_fast_n vdd vdd sg13_lv_pmos w=1.3u l=4u as=0.442p ad=0.442p ps=3.28u pd=3.28u
+.subckt comparator_input gate top out sw dm pbias hdr_slow_n vdd vss
+* L 0.5 um and W/L 24 for a low trip point at ss -40 C, which the AZ switch needs for its
+* overdrive. Narrower than the first cut, whose drain and overlap were a third of the output's load.
+xn out gate vss vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* 18 uA at typ, mirrored from the bias
+xpf out pbias vdd vdd sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * 1.7 uA at typ
 xps out hdr_slow_n vdd vdd sg13_lv_pmos w=0.4u l=8u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-* 2 um by 1 um switch with a half-size dummy on each side
-* The output-side dummy matters as much as the top-side one: without it the output
-* drops by about 80 mV at release and recovers only after stage 2 has let go, which
-* stage 2 takes as signal.
-xsw out sw top vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdm top dm top vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdmo out dm out vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 6 um by 0.5 um switch with a half-size dummy on each side. In auto-zero the array's plates sit
+* between the reference's 5 kOhm and this switch, whose resistance set the loop's settling at the
+* slow corners. A longer or wider switch loaded stage 1 and slowed its release instead.
+xsw out sw top vss sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xdm top dm top vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdmo out dm out vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * est. wire load
 c_out out vss 2f
 .ends comparator_input
 
 * AC-coupled stage
-.subckt comparator_coupled drive gate in out sw hdr_fast_n hdr_slow_n vdd vss
-* 73 fF, about three times the input's own capacitance
-xc in drive cap_cmim w=7u l=7u
-xn out gate vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 5 uA at typ
-xpf out hdr_fast_n vdd vdd sg13_lv_pmos w=0.65u l=4u as=0.221p ad=0.221p ps=1.98u pd=1.98u
+.subckt comparator_coupled drive gate in out sw dm pbias hdr_slow_n vdd vss
+* 14 fF, about the input's own capacitance with its Miller part. Larger loads the stage ahead.
+xc in drive cap_cmim w=3u l=3u
+xn out gate vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 6 uA at typ
+xpf out pbias vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.9 uA at typ
 xps out hdr_slow_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-* Small switch, its injection divides by the gain ahead
-xsw out sw in vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Small switch with a half-size dummy on the input side. Without the dummy its charge
+* moved the input 37 mV at typ, which is 7 mV of rail through the gain ahead.
+xsw out sw in vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xdm in dm in vss sg13_lv_nmos w=0.2u l=0.5u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 * est. wire load
 c_out out vss 2f
 .ends comparator_coupled
 
-* Switch drivers
-.subckt comparator_drivers az sw1 dm1 sw2 sw3 vdd vss
-* Close delay, holds out for 1 ns after az rises at fast_cold and 1.32 V
-xdn1 dl1 az vss vss sg13_lv_nmos w=0.3u l=1.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdp1 dl1 az vdd vdd sg13_lv_pmos w=0.6u l=1.8u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xdn2 azd dl1 vss vss sg13_lv_nmos w=0.3u l=1.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdp2 azd dl1 vdd vdd sg13_lv_pmos w=0.6u l=1.8u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Phase sequencer
+* Compare runs in order: stage 1 released, stages 2 and 3 released once stage 1 has settled
+* from its own release, and only then the plates' VREF gates opened and the plates driven
+* (released_n low tells the switches). Auto-zero starts late, so the output latch decides on
+* a still chain.
+.subckt comparator_drivers az az_late released_n sw1 dm1 sw2 dm2 sw3 dm3 pbias hdr_slow_n vdd vss
+* Close delay, holds the chain for the latch after az rises
+xdn1 dl1 az vss vss sg13_lv_nmos w=0.3u l=1.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdp1 dl1 az vdd vdd sg13_lv_pmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdn2 azd dl1 vss vss sg13_lv_nmos w=0.3u l=1.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdp2 azd dl1 vdd vdd sg13_lv_pmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Close gate, opens at once on az falling
 xgn1 close_n az gx vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -53,26 +59,79 @@ xgp2 close_n azd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 xs1n sw1 close_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs1p sw1 close_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Dummy driver, one gate after the switch so the dummy never pulls on a closed loop
-xd1n dm1 sw1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd1p dm1 sw1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Dummy driver, a pass gate in step with the switch driver
+* One inverter later, the switch's charge kicked the top plate by 70 mV before the dummies took it.
+xd1n dm1 vdd close_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd1p dm1 vss close_n vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Release delay to stage 2
-xt2n t2 sw1 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt2p t2 sw1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xs2n sw2 t2 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Switches' phase, same edges as sw1
+xlan az_late close_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlap az_late close_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Stage 2 release delay
+* The bias charges t2 as it charges a stage's output, so the wait tracks stage 1's settling.
+xt2n t2 sw1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt2s t2s pbias vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* slow mode, where the bias is off
+xt2q t2s hdr_slow_n vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xt2p t2 sw1 t2s vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs2n sw2 t2 vss vss sg13_lv_nmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2p sw2 t2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Release delay to stage 3
 xt3n t3 sw2 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt3p t3 sw2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xs3n sw3 t3 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs3n sw3 t3 vss vss sg13_lv_nmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs3p sw3 t3 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* Stage 2 and 3 dummy drivers
+xd2n dm2 sw2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd2p dm2 sw2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xd3n dm3 sw3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd3p dm3 sw3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* Plates released after stage 3
+xrn t4 sw3 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrp t4 sw3 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xron released_n t4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrop released_n t4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends comparator_drivers
 
-.subckt comparator top out az hdr_fast_n hdr_slow_n vdd vss
-xdrivers az sw1 dm1 sw2 sw3 vdd vss comparator_drivers
-xstage1 top top s1 sw1 dm1 hdr_fast_n hdr_slow_n vdd vss comparator_input
-xstage2 s1 g2 g2 s2 sw2 hdr_fast_n hdr_slow_n vdd vss comparator_coupled
-xstage3 s2 g3 g3 out sw3 hdr_fast_n hdr_slow_n vdd vss comparator_coupled
+* Constant-gm bias of the fast headers
+* In fast mode the stages and the latch's input stage draw mirrors of this loop's current,
+* which follows neither the rail nor the process, so the chain is as fast at 0.88 V as at
+* 1.32 V. Headers with their gates at VSS gave a third of their 1.2 V current at 0.9 V.
+.subckt comparator_bias pbias hdr_fast_n vdd vss
+* enable, low hdr_fast_n runs the loop
+xen_p en hdr_fast_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen_n en hdr_fast_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xoff_p pbias en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xoff_n nbias hdr_fast_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* beta multiplier in weak inversion: I = n Ut ln(4) / R
+xn1 nbias nbias vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn2 pbias nbias rs vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xr rs vss vss rppd w=0.5u l=60u b=0
+xp3 pbias pbias vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp4 nbias pbias vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* start-up, lifts nbias until the loop carries current
+* A follower into the NMOS diode cannot overshoot far, because the diode clamps nbias. Pulling
+* pbias down instead left the loop to relax for 100 ns, and its operating point was hard to find
+* at slow_cold.
+xsu_p su hdr_fast_n vdd vdd sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsu_n su nbias vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsu_off su hdr_fast_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsu vdd su nbias vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* holds pbias to the rail through ripple
+xcp pbias vdd cap_cmim w=5u l=5u
+.ends comparator_bias
+
+.subckt comparator top out az az_late released_n pbias hdr_fast_n hdr_slow_n vdd vss
+xbias pbias hdr_fast_n vdd vss comparator_bias
+xdrivers az az_late released_n sw1 dm1 sw2 dm2 sw3 dm3 pbias hdr_slow_n vdd vss comparator_drivers
+xstage1 top top s1 sw1 dm1 pbias hdr_slow_n vdd vss comparator_input
+xstage2 s1 g2 g2 s2 sw2 dm2 pbias hdr_slow_n vdd vss comparator_coupled
+xstage3 s2 g3 g3 out sw3 dm3 pbias hdr_slow_n vdd vss comparator_coupled
 .ends comparator

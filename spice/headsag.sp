@@ -6,11 +6,11 @@
 aadc [clk fast thr2 thr1 thr0 por_n trip osc]
 + [d_clk d_fast d_thr2 d_thr1 d_thr0 d_por_n d_trip d_osc] logic_in
 actl [d_clk d_fast d_thr2 d_thr1 d_thr0 d_por_n d_trip d_osc]
-+ [d_az d_cmp d_strobe d_hdr_fast_n d_hdr_slow_n d_osc_en
++ [d_az d_strobe d_hdr_fast_n d_hdr_slow_n d_osc_en
 + d_seg8 d_seg7 d_seg6 d_seg5 d_seg4 d_seg3 d_seg2 d_seg1 d_flag d_rst_n] logic_rtl
-adac [d_az d_cmp d_strobe d_hdr_fast_n d_hdr_slow_n d_osc_en
+adac [d_az d_strobe d_hdr_fast_n d_hdr_slow_n d_osc_en
 + d_seg8 d_seg7 d_seg6 d_seg5 d_seg4 d_seg3 d_seg2 d_seg1 d_flag d_rst_n]
-+ [l_az l_cmp l_strobe l_hdr_fast_n l_hdr_slow_n l_osc_en
++ [l_az l_strobe l_hdr_fast_n l_hdr_slow_n l_osc_en
 + l_seg8 l_seg7 l_seg6 l_seg5 l_seg4 l_seg3 l_seg2 l_seg1 l_flag l_rst_n] logic_out
 .model logic_in adc_bridge(in_low=0.45 in_high=0.45 rise_delay=10p fall_delay=10p)
 * The 1 ns output delay stands for the gates' clock-to-output delay at a low rail. With none, an
@@ -21,7 +21,6 @@ adac [d_az d_cmp d_strobe d_hdr_fast_n d_hdr_slow_n d_osc_en
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 xbaz az l_az vdd vss sg13g2_buf_2
-xbcmp cmp l_cmp vdd vss sg13g2_buf_2
 xbst strobe l_strobe vdd vss sg13g2_buf_1
 xbhf hdr_fast_n l_hdr_fast_n vdd vss sg13g2_buf_1
 xbhs hdr_slow_n l_hdr_slow_n vdd vss sg13g2_buf_1
@@ -38,11 +37,11 @@ xbflag flag l_flag vdd vss sg13g2_buf_1
 xbrst rst_n l_rst_n vdd vss sg13g2_buf_1
 
 * analog
-xsw az cmp seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8
+xsw az_late released_n seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8
 + bot_fix bot_base bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 vref vdd vss switches
 xatt top bot_fix bot_base bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 vss attenuator
-xcmp top cmp_out az hdr_fast_n hdr_slow_n vdd vss comparator
-xlat cmp_out strobe por_n hdr_fast_n hdr_slow_n trip vdd vss out_latch
+xcmp top cmp_out az az_late released_n pbias hdr_fast_n hdr_slow_n vdd vss comparator
+xlat cmp_out strobe por_n pbias hdr_fast_n hdr_slow_n trip vdd vss out_latch
 xpor por_n vdd vss por
 xosc osc_en osc vdd vss burst_osc
 

@@ -1,33 +1,36 @@
 * Headsag bottom-plate switches
 
-.subckt switches az cmp seg_vss1 seg_vss2 seg_vss3 seg_vss4 seg_vss5 seg_vss6 seg_vss7 seg_vss8
+.subckt switches az released_n seg_vss1 seg_vss2 seg_vss3 seg_vss4 seg_vss5 seg_vss6 seg_vss7 seg_vss8
 + bot_fix bot_base bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 vref vdd vss
 
-* compare start delay
-* An RC delay replaces a chain of long-channel inverters, whose delay nearly doubled from
-* 1.2 V typ to 0.88 V ss -40 C. The RC time and the detector threshold both scale with
-* the rail, so VREF opens after the comparator's stage 3 release at every corner and
-* still early enough at 0.85 V. The node discharges through the resistor and recharges at once.
-Xdelay_p delay_rc cmp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ fast recharge on az rising
-Xdelay_n delay_m cmp vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ well below the resistor
-Xdelay_r delay_rc delay_m vss rppd w=0.5u l=105u b=0  $ 55 kOhm, with 20 fF about 1.1 ns RC
-Xdelay_c delay_rc vss cap_cmim w=3.6u l=3.6u  $ 20 fF
-Xopen_p open delay_rc vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ small, limits crowbar on the slow edge
-Xopen_n open delay_rc vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* VREF opens once the comparator is released
+* The bottom plates then float only for the break-before-make gap before the drive, so the
+* VREF gates' kick is gone from the top plate as soon as the plates are driven. While the
+* bottom plates float, every stage behind the top plate must be free already.
+Xopen_pa open_m az vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xopen_pb open released_n open_m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xopen_na open az vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xopen_nb open released_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * VREF enable, held off until the drive gates have been off for a while
 Xvref_on_pa vref_on_m open vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xvref_on_pb vref_on drive_sense vref_on_m vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xvref_on_na vref_on open vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xvref_on_nb vref_on drive_sense vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xvref_gp_p vref_gp vref_on vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ about 65 fF of VREF PMOS gates
-Xvref_gp_n vref_gp vref_on vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xvref_gn_p vref_gn vref_gp vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ also drives the dummies
-Xvref_gn_n vref_gn vref_gp vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xvref_b1_p vref_on_n vref_on vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xvref_b1_n vref_on_n vref_on vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xvref_b2_p vref_on_b vref_on_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xvref_b2_n vref_on_b vref_on_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* complementary VREF gates with matched delay
+* The dummies switch in step with the VREF gates. One inverter later, the floating plates
+* took an 85 mV kick and stage 1 had to recover from it before stages 2 and 3 could go.
+Xvref_gp_p vref_gp vref_on_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ about 65 fF of VREF PMOS gates
+Xvref_gp_n vref_gp vref_on_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xvref_gn_n vref_gn vdd vref_on_b vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ always-on pass gate, also drives the dummies
+Xvref_gn_p vref_gn vss vref_on_b vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * VREF off sense, break-before-make delay
-* The floating plates must not wait long: the VREF PMOS turn-off still lifts them by
-* about 0.1 V until the dummies on vref_gn follow.
 Xvref_rc_p vref_rc_m vref_gn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xvref_rc_r vref_rc_m vref_rc vss rppd w=0.5u l=60u b=0  $ 31 kOhm, 0.5 ns non-overlap at ff -40 C and 1.32 V
 Xvref_rc_n vref_rc vref_gn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -61,6 +64,13 @@ Xdrive_rc_c drive_rc vss cap_cmim w=2.5u l=2.5u  $ 9.8 fF
 Xdrive_sense_p drive_sense drive_rc vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xdrive_sense_n drive_sense drive_rc vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* VREF reservoir
+* Each VREF gate leaves half its channel charge on the reference side. Behind only the source's
+* 5 kOhm that side rose 150 mV, so more than half went to the floating plates and lifted the top
+* plate by 12 mV at slow_hot while they waited for the drive. A larger reservoir slows the
+* reference's recovery from the charge that the plates return at each auto-zero.
+Xvref_reservoir vref vss cap_cmim w=8u l=8u  $ 100 fF
+
 * always-VSS part
 * The plate switches of the base and the fixed part must turn on within a few ps of each
 * other: 50 ps of skew moves the top plate 50 mV the wrong way near the threshold.
@@ -68,19 +78,19 @@ Xdrive_sense_n drive_sense drive_rc vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05
 * ss -40 C but draw more channel charge from vref at every reconnection.
 Xfix_vref_p bot_fix vref_gp vref vdd sg13_lv_pmos w=10u l=0.2u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ L = 0.2 um gives the lowest on-resistance per width at VSG = 0.6 V
 Xfix_vref_n bot_fix vref_gn vref vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xfix_dummy bot_fix vref_gn bot_fix vdd sg13_lv_pmos w=5u l=0.2u as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ half-size dummy, absorbs the VREF PMOS channel charge
+Xfix_dummy bot_fix vref_gn bot_fix vdd sg13_lv_pmos w=5.2u l=0.2u as=1.77p ad=1.77p ps=11.08u pd=11.08u  $ 0.52 of the gate, absorbs its channel charge
 Xfix_vss bot_fix fix_gn vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ sized with the base switch, see above
 
 * always-VDD base
 Xbase_vref_p bot_base vref_gp vref vdd sg13_lv_pmos w=16u l=0.2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 Xbase_vref_n bot_base vref_gn vref vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xbase_dummy bot_base vref_gn bot_base vdd sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xbase_dummy bot_base vref_gn bot_base vdd sg13_lv_pmos w=8.3u l=0.2u as=2.82p ad=2.82p ps=17.28u pd=17.28u
 Xbase_vdd bot_base base_gp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4 um against 1.6 um for the fixed part: equal plate time constants at typ
 
 * segment 1
 Xseg1_vref_p bot1 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 Xseg1_vref_n bot1 vref_gn vref vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xseg1_dummy bot1 vref_gn bot1 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xseg1_dummy bot1 vref_gn bot1 vdd sg13_lv_pmos w=0.415u l=0.2u as=0.141p ad=0.141p ps=1.51u pd=1.51u
 Xseg1_vdd bot1 seg1_gp vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum width, L sets the segment's time constant near the base's
 Xseg1_vss bot1 seg1_gn vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ likewise, near the fixed part's
 Xseg1_inv_p seg1_b seg_vss1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -98,7 +108,7 @@ Xseg1_gn_nb seg1_gn seg1_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0
 * segment 2
 Xseg2_vref_p bot2 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 Xseg2_vref_n bot2 vref_gn vref vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xseg2_dummy bot2 vref_gn bot2 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xseg2_dummy bot2 vref_gn bot2 vdd sg13_lv_pmos w=0.415u l=0.2u as=0.141p ad=0.141p ps=1.51u pd=1.51u
 Xseg2_vdd bot2 seg2_gp vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg2_vss bot2 seg2_gn vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg2_inv_p seg2_b seg_vss2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -115,7 +125,7 @@ Xseg2_gn_nb seg2_gn seg2_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0
 * segment 3
 Xseg3_vref_p bot3 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 Xseg3_vref_n bot3 vref_gn vref vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xseg3_dummy bot3 vref_gn bot3 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xseg3_dummy bot3 vref_gn bot3 vdd sg13_lv_pmos w=0.415u l=0.2u as=0.141p ad=0.141p ps=1.51u pd=1.51u
 Xseg3_vdd bot3 seg3_gp vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg3_vss bot3 seg3_gn vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg3_inv_p seg3_b seg_vss3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -132,7 +142,7 @@ Xseg3_gn_nb seg3_gn seg3_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0
 * segment 4
 Xseg4_vref_p bot4 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 Xseg4_vref_n bot4 vref_gn vref vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xseg4_dummy bot4 vref_gn bot4 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xseg4_dummy bot4 vref_gn bot4 vdd sg13_lv_pmos w=0.415u l=0.2u as=0.141p ad=0.141p ps=1.51u pd=1.51u
 Xseg4_vdd bot4 seg4_gp vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg4_vss bot4 seg4_gn vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg4_inv_p seg4_b seg_vss4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -149,7 +159,7 @@ Xseg4_gn_nb seg4_gn seg4_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0
 * segment 5
 Xseg5_vref_p bot5 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 Xseg5_vref_n bot5 vref_gn vref vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xseg5_dummy bot5 vref_gn bot5 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xseg5_dummy bot5 vref_gn bot5 vdd sg13_lv_pmos w=0.415u l=0.2u as=0.141p ad=0.141p ps=1.51u pd=1.51u
 Xseg5_vdd bot5 seg5_gp vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg5_vss bot5 seg5_gn vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg5_inv_p seg5_b seg_vss5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -166,7 +176,7 @@ Xseg5_gn_nb seg5_gn seg5_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0
 * segment 6
 Xseg6_vref_p bot6 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 Xseg6_vref_n bot6 vref_gn vref vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xseg6_dummy bot6 vref_gn bot6 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xseg6_dummy bot6 vref_gn bot6 vdd sg13_lv_pmos w=0.415u l=0.2u as=0.141p ad=0.141p ps=1.51u pd=1.51u
 Xseg6_vdd bot6 seg6_gp vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg6_vss bot6 seg6_gn vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg6_inv_p seg6_b seg_vss6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -183,7 +193,7 @@ Xseg6_gn_nb seg6_gn seg6_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0
 * segment 7
 Xseg7_vref_p bot7 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 Xseg7_vref_n bot7 vref_gn vref vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xseg7_dummy bot7 vref_gn bot7 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xseg7_dummy bot7 vref_gn bot7 vdd sg13_lv_pmos w=0.415u l=0.2u as=0.141p ad=0.141p ps=1.51u pd=1.51u
 Xseg7_vdd bot7 seg7_gp vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg7_vss bot7 seg7_gn vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg7_inv_p seg7_b seg_vss7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -200,7 +210,7 @@ Xseg7_gn_nb seg7_gn seg7_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0
 * segment 8
 Xseg8_vref_p bot8 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 Xseg8_vref_n bot8 vref_gn vref vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xseg8_dummy bot8 vref_gn bot8 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xseg8_dummy bot8 vref_gn bot8 vdd sg13_lv_pmos w=0.415u l=0.2u as=0.141p ad=0.141p ps=1.51u pd=1.51u
 Xseg8_vdd bot8 seg8_gp vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg8_vss bot8 seg8_gn vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg8_inv_p seg8_b seg_vss8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

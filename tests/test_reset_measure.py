@@ -22,7 +22,7 @@ def run_measure(tmp_path, por_clears_us, reset_rises_us, reset_glitch_us=None, e
         f"vrst rst_n 0 pwl(0 0 {glitch}{reset_rises_us}u 0 {reset_rises_us + 0.001}u 1.2)",
         ".subckt stand_in",
         f"vpor por_n 0 pwl(0 0 {early_bump}{por_clears_us}u 0 {por_clears_us + 0.001}u 1.2)",
-        "vcmp cmp 0 pulse(0 1.2 0 100p 100p 19.9n 40n)",
+        "vaz az 0 pulse(1.2 0 0 100p 100p 19.9n 40n)",
         ".ends",
         "xdut stand_in",
         ".control",

@@ -17,7 +17,6 @@ def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip", level_t
         f".param offset_a={offset_a} offset_b={offset_b} offset_c={offset_c}",
         f".include {ROOT}/tests/cases/stand_in_cells.sp",
         "vaz az_src 0 pulse(1.4 0 20n 100p 100p 19.9n 40n)",
-        "vcmp cmp_src 0 pulse(0 1.4 20n 100p 100p 19.9n 40n)",
         "vst strobe_src 0 pulse(1.4 0 20n 100p 100p 19.9n 40n)",
         "vhf hdr_fast_src 0 dc 0",
         "vhs hdr_slow_src 0 dc 1.4",

@@ -10,7 +10,7 @@ by Y VSS v = v(A) > v(VDD) / 2 ? 0 : v(VDD)
 .ends
 
 * bot_fix carries the rail and each segment its select, so the array stand-in knows the tap
-.subckt switches az cmp s1 s2 s3 s4 s5 s6 s7 s8 bot_fix bot_base b1 b2 b3 b4 b5 b6 b7 b8 vref vdd vss
+.subckt switches az released_n s1 s2 s3 s4 s5 s6 s7 s8 bot_fix bot_base b1 b2 b3 b4 b5 b6 b7 b8 vref vdd vss
 bfix bot_fix vss v = v(vdd)
 bbase bot_base vss v = 0
 b1 b1 vss v = v(s1) > v(vdd) / 2 ? 1 : 0
@@ -29,10 +29,10 @@ btap tap vss v = v(b1) + v(b2) + v(b3) + v(b4) + v(b5) + v(b6) + v(b7) + v(b8)
 btop top vss v = v(bot_fix) - 0.9 - 0.02 * v(tap) - {offset_a} - {offset_b} * v(tap) - {offset_c} * v(tap) * v(tap)
 .ends
 
-.subckt comparator top out az hdr_fast_n hdr_slow_n vdd vss
+.subckt comparator top out az az_late released_n pbias hdr_fast_n hdr_slow_n vdd vss
 bout out vss v = v(top) < 0 ? v(vdd) : 0
 .ends
 
-.subckt out_latch in strobe por_n hdr_fast_n hdr_slow_n trip vdd vss
+.subckt out_latch in strobe por_n pbias hdr_fast_n hdr_slow_n trip vdd vss
 btrip trip vss v = v(in)
 .ends
