@@ -7,8 +7,8 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 | Block | File | Devices | Notes |
 |---|---|---|---|
 | attenuator | `spice/attenuator.sp` | 24 cap_cmim | exact values from Vth = 0.6·500 fF/C_A, area and edge terms of the kit's model, each segment its own instance |
-| switches | `spice/switches.sp` | about 160 MOS, 3 rppd, 3 cap_cmim | VREF transmission gates with half-size PMOS dummies, RC delays for the release and the break-before-make, the base and the fixed part driven from one split so they move together |
-| comparator | `spice/comparator.sp` | 3 pseudo-NMOS stages | stage 1 input 16/0.5 um, fast headers 1.3/4 um and 0.65/4 um, slow headers 0.4/8 um and 0.2/8 um, 2/1 um auto-zero switch with half-size dummies on both sides |
+| switches | `spice/switches.sp` | about 160 MOS, 2 rppd, 3 cap_cmim | VREF transmission gates with PMOS dummies of 0.52 of their gates driven in step, a 100 fF VREF reservoir, RC delays for the break-before-make, the base and the fixed part driven from one split so they move together |
+| comparator | `spice/comparator.sp` | 3 pseudo-NMOS stages, phase sequencer, constant-gm bias | stage 1 input 12/0.5 um, fast headers 3/1 um and 1/1 um mirrored from the bias, slow headers 0.4/8 um and 0.2/8 um, 6/0.5 um auto-zero switch with half-size dummies on both sides, 14 fF coupling into 2/0.5 um stages |
 | out_latch | `spice/out_latch.sp` | pseudo-NMOS input, two gain stages, StrongARM stage, NAND set/reset latch | the input stage switches 55 to 100 mV below stage 3's auto-zero level, so an unresolved comparator reads as a trip, and nothing regenerates between `strobe` edges |
 | por | `spice/por.sp` | ratioed PMOS and NMOS level detector, rppd and cap_cmim delay, Schmitt, dip kick from a 0.4 pF store with a rail-level decision | the kick fires on any fall of a PMOS threshold below the stored rail, and only the decision, set near 0.55 to 0.8 V, empties the detector |
 | burst_osc | `spice/burst_osc.sp` | five pseudo-NMOS stages | the comparator's slow header (0.2/8 um) and 1 um NMOS inputs, so its period tracks the comparator's slow speed |
@@ -17,11 +17,15 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 
 **The tap follows `flag`.** With the tap stepped by the latched decision, one low conversion inside the hysteresis band steps the tap, the next clean conversion trips too, and `flag` rises after a single low sample. The tap is therefore taken from the confirmed state: segment i goes to VSS when i is at most `thr + flag`. The output latch still holds the decision, and the logic's `flag` register steps the tap. The function bench holds a one-conversion spike inside the band that must not raise `flag`.
 
-**Strobe and auto-zero share an edge.** In fast mode `strobe` is the clock itself and auto-zero starts on the same rising edge. The comparator closes its auto-zero switches 1.1 to 3.7 ns after `az` rises, and the switches reconnect VREF 0.7 to 2.9 ns after it, so the latch captures a stable output. On the falling edge the comparator releases its stages in the order 1, 2, 3, and the switches open VREF 1.25 ns (fast_cold) to 3.9 ns (slow_cold, 0.85 V) after `az` falls. These delays are from the comparator and array block benches and from a block run with the real comparator, all on the schematic.
+**The comparator sequences the compare phase.** On `az` falling stage 1 is released. Stage 2 waits until stage 1 has settled from its release, on a delay charged by the bias, and stage 3 follows. Only then does the comparator tell the switches (`released_n`), which open VREF and drive the plates after the break-before-make gap. Every stage that the plates' kick reaches is therefore free when it arrives, and no stage stores a moving output (note on a sequenced release of the comparator chain).
+
+**Auto-zero starts after the strobe.** In fast mode `strobe` is the clock itself and `az` rises on the same edge, but the comparator's close delay holds stage 1's switch open and also drives the switches (`az_late`), so the plates stay driven and VREF off until the latch has decided. In slow mode the logic holds compare half an oscillator period past the strobe.
+
+**The fast headers follow a constant-gm bias.** A beta multiplier on rppd in weak inversion, on only in fast mode, feeds every fast header and the latch's input stage. Headers with their gates at VSS gave a third of their 1.2 V current at 0.9 V, and the slow corners at the low rail set the speed, while the current row is judged at 1.2 V.
 
 **Decisions are counted one clock late.** The logic samples `trip` on the clock edge after the strobe that latched it, in both modes. In fast mode the first trip after a droop is latched within one conversion and confirmed two edges later, which gives about 120 ns plus the output path. In slow mode a burst's decision is counted at the next 32.768 kHz edge, so detection takes three clock periods at most.
 
-**Slow-mode bursts use a toggle handshake.** Each rising `clk` edge in slow mode toggles a request. The oscillator runs while request and acknowledge differ, and the burst sequencer, clocked by the oscillator, compares from its fourth edge, strobes on its fifth and toggles the acknowledge on its sixth. This stops the oscillator synchronously on one of its own rising edges, which never falls in the oscillator's short window for a runt pulse, and it needs no asynchronous reset loop between the two clock domains.
+**Slow-mode bursts use a toggle handshake.** A rising `clk` edge in slow mode toggles a request only when no burst is running. The oscillator runs while request and acknowledge differ, and the burst sequencer, clocked by the oscillator, compares from its fourth edge, strobes on its fifth, returns to auto-zero on the falling edge after it and toggles the acknowledge on its sixth. This stops the oscillator synchronously on one of its own rising edges. A burst always runs to its end, even across a change to fast mode, and its decision is counted once, at the first clock edge after it has finished.
 
 **Warm-up after every enable of the fast header.** Auto-zero is held for four clock cycles after `por_n` rises in fast mode and after each change from slow to fast, and the decisions of those cycles are not counted.
 
@@ -32,6 +36,10 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 Benches drive the rail through 1 Ohm with 1 nF of decoupling, which stands for the tile's own, from one include (`benches/rail.inc`). The ripple bench puts its ripple between the decoupled rail and the monitor's VDD pin, so the pin carries the 100 ps edges of the specification. `vref` is driven through 5 kOhm and every logic input through a kit buffer. The drivers and the output loads stand for the tile's logic and run from a supply that follows the rail, so their current is not counted as the monitor's. Clocks and modes come from pulse and PWL sources with real edges, and a bench that changes mode passes its two clocks through a kit multiplexer while the fast clock is low.
 
 Threshold benches drive the phases from the bench, with the slow-mode timing of a 200 ns oscillator period. Every probe is its own transient from the same mismatch draw, so no run is paused. A fast-mode probe is two conversions, of which the second is read. A slow-mode probe is one burst from the operating point with the slow header on, since its 650 ns auto-zero settles from any start. Each tap after the first is searched by a walk in 0.5 mV steps from the error that the previous taps predict, and the first by bisection. The probes use trapezoidal integration at reltol 3e-5, whose thresholds agreed within 0.5 mV with reltol 1e-5 at every corner, which in turn matched gear at reltol 1e-6 (see the note on the solver's tolerances).
+
+The settle bench searches code 0 in fast mode to 0.0625 mV with the same blocks and probes, once with the normal phases, once with a 40 ns compare phase, and once each after a first conversion 10 mV above and below the probe's rail. It holds the decision path to the rows `settle_long` and `settle_memory`. The solver setting of the threshold probes (reltol 3e-5) was chosen on the first cut and has not been checked again on the sequenced chain.
+
+The logic has its own self-checking bench in Icarus (`tb/`), whose behavioural comparator decides from a rail waveform against the ideal thresholds with an offset that the bench sets, and a reset test that fails on any unknown output. `flow/run_flow.sh` takes it through the kit's stock OpenROAD flow and times the routed layout at the slow and fast corners with a 5% derate.
 
 The benches around the whole monitor use gear at reltol 1e-3, set once in the bench harness. The function, ripple, reset and slow-mode droop and current benches run the logic in d_cosim, with a 1 ns output delay that stands for the gates' clock-to-output delay. `droop_fast` and `current_fast` run the synthesised gate netlist, so that the logic's own fast-mode current and its timing at a 0.85 V rail are real, with short windows. The gate netlist stopped ngspice in every slow-mode run tried (see the note on gate-level slow-mode benches). The current and droop benches start their clock at 6.2 us, the ripple bench at 7.2 us and the function bench its fast clock at 6.12 us, after the power-on reset has released at every corner (`por_block` gives 2.8 to 6.0 us after the rail reaches the release level), because conversions before that cost run time and test nothing that those rows measure. The reset benches clock the logic from the start.
 

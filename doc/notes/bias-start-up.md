@@ -9,3 +9,7 @@ The bias of the fast headers is a beta multiplier, so it has a state with no cur
 | follower lifting nbias, 0.15 um by 3 um pull-up | 40 fF | 1 um long | 0.0003 mV | 0.0003 mV | none |
 
 The last version is kept. A follower into the NMOS diode cannot push nbias far past its running level, because the diode clamps it, and the loop's own settling is fast once the NMOS pair's gates are 1 um long (the 4 um pair put about 700 fF on nbias). With the first version's pull-down weakened to 0.15 um by 4 um, the operating point of the comparator block bench failed at slow_cold. A `.nodeset` on nbias cured one such failure and caused another in slow mode, where the bias is off, so none is used.
+
+## Open fault
+
+The kept start-up does not turn fully off. At typ, 160 ns after the enable, its gate node still sits at 0.53 V with nbias at 0.27 V (start-up bench, schematic), so the follower conducts in weak inversion and its current adds to the loop's. The pull-up on that node is too strong against the NMOS that nbias drives. This was found after the CI run of this design and is not mended yet: the bias currents and every figure of that run include the follower's share.
