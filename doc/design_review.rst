@@ -268,7 +268,7 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - serious
      - Stage 2 waits for stage 1 on a delay from the bias, stage 3 follows, and only then do
        the VREF gates open (dummies in step) and the plates move. The fast headers run from a
-       constant-gm bias, so the chain is as fast at 0.88 V as at 1.32 V.
+       constant-gm bias, which keeps more of their current at a low rail.
      - ``settle`` (``settle_long``) at every corner, note on a sequenced release
    * - W2
      - Strobe and auto-zero started on one edge in both modes, with only the comparator's
@@ -301,7 +301,7 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - Stage 1's output time constant near 10 ns at slow_hot could not fit the settled
        order into 20 ns.
      - serious
-     - Constant-gm bias of the fast headers, stage 1 at about 18 uA, 14 fF coupling
+     - Constant-gm bias of the fast headers, stage 1 at 19 uA at typ, 14 fF coupling
        capacitors into 2 um by 0.5 um stages.
      - ``settle`` at slow_hot and slow_cold
    * - X2

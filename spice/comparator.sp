@@ -6,7 +6,7 @@
 * L 0.5 um and W/L 24 for a low trip point at ss -40 C, which the AZ switch needs for its
 * overdrive. Narrower than the first cut, whose drain and overlap were a third of the output's load.
 xn out gate vss vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* 18 uA at typ, mirrored from the bias
+* 19 uA at typ and 1.2 V, 11 uA at slow_cold and 0.88 V
 xpf out pbias vdd vdd sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * 1.7 uA at typ
 xps out hdr_slow_n vdd vdd sg13_lv_pmos w=0.4u l=8u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -25,7 +25,7 @@ c_out out vss 2f
 * 14 fF, about the input's own capacitance with its Miller part. Larger loads the stage ahead.
 xc in drive cap_cmim w=3u l=3u
 xn out gate vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 6 uA at typ
+* 6.9 uA at typ and 1.2 V
 xpf out pbias vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.9 uA at typ
 xps out hdr_slow_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u
@@ -98,9 +98,9 @@ xrop released_n t4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.
 .ends comparator_drivers
 
 * Constant-gm bias of the fast headers
-* In fast mode the stages and the latch's input stage draw mirrors of this loop's current,
-* which follows neither the rail nor the process, so the chain is as fast at 0.88 V as at
-* 1.32 V. Headers with their gates at VSS gave a third of their 1.2 V current at 0.9 V.
+* In fast mode the stages and the latch's input stage draw mirrors of this loop's current.
+* Stage 1 keeps 0.57 of its 1.2 V typ current at slow_cold and 0.88 V, where a header with its
+* gate at VSS kept a third.
 .subckt comparator_bias pbias hdr_fast_n vdd vss
 * enable, low hdr_fast_n runs the loop
 xen_p en hdr_fast_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -12,4 +12,4 @@ The last version is kept. A follower into the NMOS diode cannot push nbias far p
 
 ## Open fault
 
-The kept start-up does not turn fully off. At typ, 160 ns after the enable, its gate node still sits at 0.53 V with nbias at 0.27 V (start-up bench, schematic), so the follower conducts in weak inversion and its current adds to the loop's. The pull-up on that node is too strong against the NMOS that nbias drives. This was found after the CI run of this design and is not mended yet: the bias currents and every figure of that run include the follower's share.
+The kept start-up does not turn fully off. At typ, 160 ns after the enable, its gate node still sits at 0.53 V with nbias at 0.27 V (start-up bench, schematic), so the follower conducts in weak inversion and its current adds to the loop's. The pull-up on that node is too strong against the NMOS that nbias drives, and the pair draws a standing current: the bias took 11.6 uA at typ and 1.2 V in an operating point, against 19.1 uA for stage 1, 6.9 uA for a coupled stage and 4.4 uA for the latch's input stage (schematic, plain ngspice). This was found after the CI run of this design and is not mended yet: the bias currents and every figure of that run include the follower's share.

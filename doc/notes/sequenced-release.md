@@ -17,7 +17,7 @@ Auto-zero also starts later than the strobe. The close delay that holds stage 1'
 
 ## Speed at the slow corners
 
-With the order right, the slow corners were still short of time. The first version drew three times the first cut's current from headers with their gates at VSS, and those give a third of their 1.2 V current at 0.9 V and less at ss -40 C. A constant-gm bias (a beta multiplier on rppd in weak inversion, on only in fast mode) now feeds every fast header and the latch's input stage, so the chain's speed no longer follows the rail. Stage 1 draws about 18 uA at typ and 1.2 V.
+With the order right, the slow corners were still short of time. The first version drew three times the first cut's current from headers with their gates at VSS, and those give a third of their 1.2 V current at 0.9 V and less at ss -40 C. A constant-gm bias (a beta multiplier on rppd in weak inversion, on only in fast mode) now feeds every fast header and the latch's input stage, so the chain's speed follows the rail less. Stage 1 draws 19.1 uA at typ and 1.2 V and 11.0 uA at slow_cold and 0.88 V (operating points, schematic, plain ngspice), where its first version drew 28 and 10.9 uA from a header with its gate at VSS.
 
 ## Figures
 
