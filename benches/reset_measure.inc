@@ -1,9 +1,9 @@
 * Reset figures, shared by reset_fast and reset_slow. Before this the deck has run the ramp and
 * set t_stop to the end of its transient.
 * held: rst_n stayed below half the rail from 0.7 V until the rail came within 25 mV of the
-* nominal release point (0.895 V, code 0). confirmations: compare phases (az low) that ended after the
-* power-on reset cleared and the rail reached 0.895 V, and before rst_n rose. The 25 mV keep both
-* figures right for any release point within the specification's 20 mV.
+* nominal release point (0.895 V, code 0). confirmations: compare phases (az low) that ended
+* after the power-on reset cleared and the rail reached 0.895 V, and before rst_n rose. The
+* 25 mV keep both figures right for any release point within the specification's 20 mV.
 * Crossings of half the rail count only once the rail has passed 0.3 V, because both start
 * near 0 V and cross on noise. The release of rst_n counts from 0.7 V, where held starts: below
 * the logic's input threshold no clock edge has reset the logic yet, and its undefined rst_n
