@@ -18,7 +18,7 @@ Headsag is a sampled brown-out and supply monitor for the 1.2 V core rail of a p
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME, of commit 3ab3947, on the schematic with estimated wire loads (no block is drawn yet). Its verdict was SIGNOFF FAIL only because the pending list had not yet been set from that run. The list `signoff/pending` was set from its report afterwards, with no other change, and holds every row that missed, with its figures and causes. Only SIGNOFF PASS is a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
+The figures below come from two runs of `.ci/run` on clean clones with an empty HOME, on the schematic with estimated wire loads (no block is drawn yet). The run of commit 3ab3947 gave SIGNOFF FAIL only because the pending list had not been set from it yet. The list `signoff/pending` was then set from its report, and the commits after it changed only documents, comments and that list. The run of commit f03a9e7 gave the same figures for every row and the verdict SIGNOFF OPEN: every row that missed stands in the pending list with its figures and causes. Only SIGNOFF PASS is a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
 
 | Row | Limit | Result (schematic) |
 |---|---|---|
@@ -49,23 +49,23 @@ The comparator now releases its stages in order and moves the plates only once t
 
 | Bench | Runs | Share of the run time |
 |---|---|---|
-| thr_fast | 32 | 109 min |
-| ripple | 4 | 75 min |
-| thr_slow | 32 | 36 min |
-| function | 4 | 32 min |
-| current_fast | 4 | 17 min |
-| reset_fast | 4 | 16 min |
-| droop_fast | 4 | 14 min |
-| settle | 4 | 13 min |
-| reset_slow | 4 | 11 min |
-| por_block | 4 | 9 min |
-| droop_slow | 4 | 8 min |
-| comparator_block | 4 | 7 min |
-| current_slow | 4 | 6 min |
+| thr_fast | 32 | 102 min |
+| ripple | 4 | 85 min |
+| thr_slow | 32 | 41 min |
+| function | 4 | 37 min |
+| current_fast | 4 | 20 min |
+| settle | 4 | 17 min |
+| reset_fast | 4 | 17 min |
+| droop_fast | 4 | 15 min |
+| reset_slow | 4 | 12 min |
+| por_block | 4 | 10 min |
+| droop_slow | 4 | 9 min |
+| current_slow | 4 | 7 min |
+| comparator_block | 4 | 6 min |
 | other block benches, stability, start-up, fault | 17 | 3 min |
 | logic bench and flow | 2 | about 2 min |
 
-The shares are the wall times of each run folder of that CI run, added up, with eight runs at a time on 8 cores. Runs that stopped ngspice (droop_fast, current_fast at ss, function at slow_cold) count only up to their stop. The whole `.ci/run` took 46.5 minutes and 355 CPU-minutes (user and system time of the run and its children), against 558 CPU-minutes for commit 9903b39 on the same machine. That is within the 480 CPU-minute ceiling but above the 240 aimed at, and the row stays in the pending list with the runs that did not finish.
+The shares are the wall times of each run folder of the CI run of f03a9e7, added up, with eight runs at a time on 8 cores. Runs that stopped ngspice (droop_fast, current_fast at ss, function at slow_cold) count only up to their stop. That `.ci/run` took 49.6 minutes and 382 CPU-minutes (user and system time of the run and its children), and the run of 3ab3947 46.5 minutes and 355 CPU-minutes, against 558 CPU-minutes for commit 9903b39 on the same machine. That is within the 480 CPU-minute ceiling but above the 240 aimed at, and the row stays in the pending list with the runs that did not finish.
 
 ## Use
 
