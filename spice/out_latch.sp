@@ -4,11 +4,12 @@
 .subckt out_latch in strobe por_n pbias hdr_fast_n hdr_slow_n trip vdd vss
 
 * Input stage
-* Kept from the first cut. Its switching level, 55 to 100 mV below stage 3's auto-zero
-* level, is what makes an unresolved comparator read as a trip.
-* A quarter of the comparator's third-stage current density
+* Its switching level, below stage 3's auto-zero level, is what makes an unresolved
+* comparator read as a trip.
+* A third of the comparator's third-stage current density, on a quarter of the first cut's
+* gate area, which loaded stage 3
 xni sense in vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2.8 uA and 0.5 uA at typ
+* 4.4 uA from the bias and 0.5 uA at typ and 1.2 V
 xpf sense pbias vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xps sense hdr_slow_n vdd vdd sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
