@@ -2,7 +2,10 @@
 * clk_src, the mode mode_src, the code levels thr2_src thr1_src thr0_src and the monitor xdut.
 
 .include $ROOT/benches/rail.inc
-.option method=gear reltol=1e-3
+* 10 fA/V from every node to ground, below junction leakage. Stack nodes in the kit's
+* flip-flops and in the gate logic float between edges, and ngspice stopped on a clock edge
+* of the gate-level logic while nothing else moved (note on floating stack nodes).
+.option method=gear reltol=1e-3 rshunt=1e14
 vvref vref_src 0 {vref}
 rvref vref_src vref 5k
 

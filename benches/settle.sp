@@ -11,7 +11,10 @@ vhs hdr_slow_src 0 dc 1.4
 vsup sup 0 pwl(0 0.9 41n 0.9 42n 0.9)
 .include $ROOT/benches/threshold_blocks.inc
 
-.option method=trap reltol=3e-5 noopiter
+* 10 fA/V from every node to ground, below junction leakage. The stack nodes of the gate logic
+* float when both devices are off, and ngspice stopped on them ("timestep too small" at vdd)
+* in a static auto-zero phase (note on floating stack nodes).
+.option method=trap reltol=3e-5 noopiter rshunt=1e14
 .save v(trip)
 
 .control

@@ -9,7 +9,10 @@ vsup sup 0 dc 0.9
 
 * reltol 3e-5 gave every threshold within 0.5 mV of reltol 1e-5 at the four corners, at two
 * thirds of the cost (note on threshold figures and the solver's tolerances)
-.option method=trap reltol=3e-5 noopiter
+* 10 fA/V from every node to ground, below junction leakage. The stack nodes of the gate logic
+* float when both devices are off, and ngspice stopped on them ("timestep too small" at vdd)
+* in a static auto-zero phase (note on floating stack nodes).
+.option method=trap reltol=3e-5 noopiter rshunt=1e14
 .save v(trip)
 
 .control

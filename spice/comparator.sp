@@ -6,7 +6,7 @@
 * L 0.5 um and W/L 24 for a low trip point at ss -40 C, which the AZ switch needs for its
 * overdrive. Narrower than the first cut, whose drain and overlap were a third of the output's load.
 xn out gate vss vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* 19 uA at typ and 1.2 V, 11 uA at slow_cold and 0.88 V
+* 19.6 uA at typ and 1.2 V, 13.1 uA at slow_cold and 0.9 V
 xpf out pbias vdd vdd sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * 1.7 uA at typ
 xps out hdr_slow_n vdd vdd sg13_lv_pmos w=0.4u l=8u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -25,7 +25,7 @@ c_out out vss 2f
 * 14 fF, about the input's own capacitance with its Miller part. Larger loads the stage ahead.
 xc in drive cap_cmim w=3u l=3u
 xn out gate vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 6.9 uA at typ and 1.2 V
+* a third of stage 1, from the bias copy
 xpf out pbias vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.9 uA at typ
 xps out hdr_slow_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u
@@ -99,39 +99,48 @@ xrop released_n t4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.
 
 * Constant-gm bias of the fast headers
 * In fast mode the stages and the latch's input stage draw mirrors of this loop's current.
-* Stage 1 keeps 0.57 of its 1.2 V typ current at slow_cold and 0.88 V, where a header with its
+* Stage 1 keeps 0.67 of its 1.2 V typ current at slow_cold and 0.9 V, where a header with its
 * gate at VSS kept a third.
-.subckt comparator_bias pbias hdr_fast_n vdd vss
+.subckt comparator_bias pquiet pbias hdr_fast_n vdd vss
 * enable, low hdr_fast_n runs the loop
 xen_p en hdr_fast_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xen_n en hdr_fast_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoff_p pbias en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xoff_p pquiet en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xoff_n nbias hdr_fast_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * beta multiplier in weak inversion: I = n Ut ln(4) / R
 xn1 nbias nbias vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xn2 pbias nbias rs vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xr rs vss vss rppd w=0.5u l=60u b=0
-xp3 pbias pbias vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp4 nbias pbias vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn2 pquiet nbias rs vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xr rs vss vss rppd w=0.5u l=45u b=0  $ 60 um left stage 1 unsettled at the strobe at slow_cold
+xp3 pquiet pquiet vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp4 nbias pquiet vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* start-up, lifts nbias until the loop carries current
-* A follower into the NMOS diode cannot overshoot far, because the diode clamps nbias. Pulling
-* pbias down instead left the loop to relax for 100 ns, and its operating point was hard to find
-* at slow_cold.
-xsu_p su hdr_fast_n vdd vdd sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsu_n su nbias vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsu_off su hdr_fast_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsu vdd su nbias vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Start-up, on while the loop carries no current
+* Its sense copy outruns the weak pull-down once the loop runs, and ok goes to the rail.
+* The follower that stood here never turned off and added 5 uA at typ (note on start-up of the
+* constant-gm bias).
+xs1 ok pquiet vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2 ok en vss vss sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xs_off ok en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs3 nbias ok vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* holds pbias to the rail through ripple
-xcp pbias vdd cap_cmim w=5u l=5u
+* holds pquiet to the rail through ripple
+xcp pquiet vdd cap_cmim w=5u l=5u
+
+* Copy of the loop current for every load but stage 1
+* The latch's input stage and the later stages swing while stage 1 compares and kick their
+* headers' gate line through the overlap. On the loop's own node such a kick relaxed over
+* tens of ns and moved stage 1's current (note on the bias line kicked in compare).
+xcn pbias nbias vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcd pbias pbias vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoff_c pbias en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcq pbias vdd cap_cmim w=5u l=5u
 .ends comparator_bias
 
 .subckt comparator top out az az_late released_n pbias hdr_fast_n hdr_slow_n vdd vss
-xbias pbias hdr_fast_n vdd vss comparator_bias
+xbias pquiet pbias hdr_fast_n vdd vss comparator_bias
 xdrivers az az_late released_n sw1 dm1 sw2 dm2 sw3 dm3 pbias hdr_slow_n vdd vss comparator_drivers
-xstage1 top top s1 sw1 dm1 pbias hdr_slow_n vdd vss comparator_input
+xstage1 top top s1 sw1 dm1 pquiet hdr_slow_n vdd vss comparator_input
 xstage2 s1 g2 g2 s2 sw2 dm2 pbias hdr_slow_n vdd vss comparator_coupled
 xstage3 s2 g3 g3 out sw3 dm3 pbias hdr_slow_n vdd vss comparator_coupled
 .ends comparator

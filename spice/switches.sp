@@ -3,14 +3,12 @@
 .subckt switches az released_n seg_vss1 seg_vss2 seg_vss3 seg_vss4 seg_vss5 seg_vss6 seg_vss7 seg_vss8
 + bot_fix bot_base bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 vref vdd vss
 
-* VREF opens once the comparator is released
-* The bottom plates then float only for the break-before-make gap before the drive, so the
-* VREF gates' kick is gone from the top plate as soon as the plates are driven. While the
-* bottom plates float, every stage behind the top plate must be free already.
-Xopen_pa open_m az vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xopen_pb open released_n open_m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xopen_na open az vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xopen_nb open released_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* VREF opens with stage 1's release, the plates are driven once stage 3 is released
+* Stage 1 takes the VREF gates' kick before stages 2 and 3 store their levels, so the kick
+* is auto-zeroed out with them. Opened after stage 3, it reached a chain that was already
+* free and drove it to the trip side before the plates' step (note on the VREF gate kick).
+Xopen_p open az vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xopen_n open az vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * VREF enable, held off until the drive gates have been off for a while
 Xvref_on_pa vref_on_m open vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -39,10 +37,13 @@ Xvref_sense_p vref_sense vref_rc vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p a
 Xvref_sense_n vref_sense vref_rc vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * drive enable, off at once on az rising
-Xdrive_pa drive_m az vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xdrive_pb drive vref_sense drive_m vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* NOR of az, the VREF off sense and released_n
+Xdrive_pa drive_m az vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+Xdrive_pb drive_r released_n drive_m vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+Xdrive_pc drive vref_sense drive_r vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 Xdrive_na drive az vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xdrive_nb drive vref_sense vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xdrive_nc drive released_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * complementary drive with matched delay
 * The pass gate stands in for the inverter of the other branch, so the PMOS and the NMOS
