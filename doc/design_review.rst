@@ -320,7 +320,8 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
        kept a net kick of 14 mV at typ until they were driven, stage 2 stored it, and it came
        back as an offset once the plates moved.
      - serious
-     - The VREF gates open only after the comparator is released.
+     - The VREF gates opened only after the comparator was released, until the dummies in
+       step and the reservoir of T22 cut the kick to about 2 mV. T28 moved them back.
      - ``settle``, note on a sequenced release
    * - T22
      - Behind the source's 5 kOhm, the reference side of each VREF gate rose 150 mV as the
@@ -349,3 +350,24 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - minor
      - The bench reads the last crossing to the decided side before each strobe.
      - ``comparator_resolve``
+   * - T26
+     - The follower start-up of the bias never turned off. Its gate sat at 0.53 V at typ, it
+       added 5 uA to the loop, and the headers' currents followed the rail through it.
+     - serious
+     - A start-up that senses a copy of the loop current and goes to the rail once the loop
+       runs, and a loop resistor of 45 um in place of 60 um.
+     - ``startup_az`` at every corner, note on start-up of the constant-gm bias
+   * - T27
+     - The latch's input stage and stage 3 kicked the bias line in compare, and the loop's node
+       relaxed over tens of ns, so stage 1's current moved by the strobe (-1.16 mV of
+       ``settle_long`` at fast_cold).
+     - serious
+     - Stage 1's header alone on the loop's node, every other load on a diode-connected copy.
+     - ``settle_long`` at every corner, note on the bias line kicked in compare
+   * - T28
+     - The VREF gates' residual kick, opened after stage 3's release, drove the free chain to
+       the trip side 12 ns before the strobe at slow_cold (+1.3 mV of ``settle_long``).
+     - serious
+     - The VREF gates open with stage 1's release and the plates are driven after
+       ``released_n``. The kick returns as a fixed offset of about 2 mV of top plate.
+     - ``settle`` at every corner, note on the VREF gate kick
