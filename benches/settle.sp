@@ -14,6 +14,8 @@ vsup sup 0 pwl(0 0.9 41n 0.9 42n 0.9)
 * 10 fA/V from every node to ground, below junction leakage. The stack nodes of the gate logic
 * float when both devices are off, and ngspice stopped on them ("timestep too small" at vdd)
 * in a static auto-zero phase (note on floating stack nodes).
+* reltol 3e-5, tighter than the threshold benches, since the figures are differences of two
+* thresholds against 1 mV limits
 .option method=trap reltol=3e-5 noopiter rshunt=1e14
 .save v(trip)
 

@@ -7,12 +7,13 @@
 vsup sup 0 dc 0.9
 .include $ROOT/benches/threshold_blocks.inc
 
-* reltol 3e-5 gave every threshold within 0.5 mV of reltol 1e-5 at the four corners, at two
-* thirds of the cost (note on threshold figures and the solver's tolerances)
+* reltol 5e-5 put code 0 within 0.2 mV of reltol 1e-5 at the four corners in both modes, with
+* 12 to 17% fewer time points than 3e-5. Reltol 1e-4 read it 0.5 mV low at slow_cold (note on
+* the solver setting and conversions of a threshold probe).
 * 10 fA/V from every node to ground, below junction leakage. The stack nodes of the gate logic
 * float when both devices are off, and ngspice stopped on them ("timestep too small" at vdd)
 * in a static auto-zero phase (note on floating stack nodes).
-.option method=trap reltol=3e-5 noopiter rshunt=1e14
+.option method=trap reltol=5e-5 noopiter rshunt=1e14
 .save v(trip)
 
 .control
@@ -20,7 +21,8 @@ set num_threads=1
 
 * Every probe is its own transient at one rail, from the same mismatch draw. A fast probe is two
 * conversions and only the second is read, so its auto-zero starts from a compare at the same
-* rail, as in the circuit. No run is paused, because ngspice fails soon after a resume here.
+* rail, as in the circuit. One conversion from the operating point read code 0 up to 1.6 mV
+* high at slow_cold. No run is paused, because ngspice fails soon after a resume here.
 * Taps 0 to 8: tap k puts segments 1 to k on VSS, so its trip point is 0.90 + 0.02 k V.
 * Taps 0 to 7 are the falling thresholds of codes 0 to 7, and tap k + 1 is the release point of
 * code k. Every bracket is 0.5 mV wide, on a 0.5 mV grid around the tap's centre.

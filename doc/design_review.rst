@@ -308,8 +308,10 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - One-conversion probes read 3 to 11 mV off because the operating point leaves the plate
        drivers' floating stack nodes at other levels.
      - serious
-     - Not yet taken up. The probes stay at two conversions.
-     - note on the cost of a threshold probe
+     - On the sequenced chain one conversion read code 0 high by 0.1 to 1.6 mV, the most at
+       slow_cold. The probes stay at two conversions.
+     - note on the cost of a threshold probe, note on the solver setting and conversions of
+       a threshold probe
    * - X3
      - The ripple bench could not meet a 60-minute budget.
      - serious

@@ -35,9 +35,9 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 
 Benches drive the rail through 1 Ohm with 1 nF of decoupling, which stands for the tile's own, from one include (`benches/rail.inc`). The ripple bench puts its ripple between the decoupled rail and the monitor's VDD pin, so the pin carries the 100 ps edges of the specification. `vref` is driven through 5 kOhm and every logic input through a kit buffer. The drivers and the output loads stand for the tile's logic and run from a supply that follows the rail, so their current is not counted as the monitor's. Clocks and modes come from pulse and PWL sources with real edges, and a bench that changes mode passes its two clocks through a kit multiplexer while the fast clock is low.
 
-Threshold benches drive the phases from the bench, with the slow-mode timing of a 200 ns oscillator period. Every probe is its own transient from the same mismatch draw, so no run is paused. A fast-mode probe is two conversions, of which the second is read. A slow-mode probe is one burst from the operating point with the slow header on, since its 650 ns auto-zero settles from any start. Each tap after the first is searched by a walk in 0.5 mV steps from the error that the previous taps predict, and the first by bisection. The probes use trapezoidal integration at reltol 3e-5, whose thresholds agreed within 0.5 mV with reltol 1e-5 at every corner, which in turn matched gear at reltol 1e-6 (see the note on the solver's tolerances).
+Threshold benches drive the phases from the bench, with the slow-mode timing of a 200 ns oscillator period. Every probe is its own transient from the same mismatch draw, so no run is paused. A fast-mode probe is two conversions, of which the second is read. A slow-mode probe is one burst from the operating point with the slow header on, since its 650 ns auto-zero settles from any start. Each tap after the first is searched by a walk in 0.5 mV steps from the error that the previous taps predict, and the first by bisection. The probes use trapezoidal integration at reltol 5e-5. On the sequenced chain its code-0 thresholds agreed within 0.2 mV with reltol 1e-5 at every corner in both modes, and on the first cut reltol 1e-5 matched gear at reltol 1e-6 (see the notes on the solver's tolerances and on the solver setting and conversions of a threshold probe). A fast probe of one conversion still reads code 0 up to 1.6 mV high at slow_cold.
 
-The settle bench searches code 0 in fast mode to 0.0625 mV with the same blocks and probes, once with the normal phases, once with a 40 ns compare phase, and once each after a first conversion 10 mV above and below the probe's rail. It holds the decision path to the rows `settle_long` and `settle_memory`. The solver setting of the threshold probes (reltol 3e-5) was chosen on the first cut and has not been checked again on the sequenced chain.
+The settle bench searches code 0 in fast mode to 0.0625 mV with the same blocks and probes, once with the normal phases, once with a 40 ns compare phase, and once each after a first conversion 10 mV above and below the probe's rail. It holds the decision path to the rows `settle_long` and `settle_memory`. It keeps reltol 3e-5, which gave code 0 within 0.06 mV of reltol 1e-5 at every corner on the sequenced chain, since its figures are differences of two thresholds against limits of 1 mV.
 
 The logic has its own self-checking bench in Icarus (`tb/`), whose behavioural comparator decides from a rail waveform against the ideal thresholds with an offset that the bench sets, and a reset test that fails on any unknown output. `flow/run_flow.sh` takes it through the kit's stock OpenROAD flow and times the routed layout at the slow and fast corners with a 5% derate.
 
