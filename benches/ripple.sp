@@ -24,7 +24,9 @@ xdut vdd_pin 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 
 .control
 set num_threads=1
-tran 1n 15.82u
+* 10 ns longest step, for the quiet ramp and wait before the clock. The ripple and clock edges
+* are breakpoints, which keep the steps short in the window.
+tran 1n 15.82u 0 10n
 let t_last = time[length(time) - 1]
 * a measure that finds no event leaves a value that fails
 let released = 0
