@@ -19,7 +19,9 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag_gates
 
 .control
 set num_threads=1
-tran 2n 7.2u
+* 0.5 ns longest step. On 2 ns steps ngspice stopped on the gate netlist at slow_cold and in
+* the ss run, where no shorter step then converged (note on floating stack nodes).
+tran 2n 7.2u 0 0.5n
 let t_last = time[length(time) - 1]
 * a measure that finds no event leaves a value that fails
 let released = 0

@@ -54,6 +54,9 @@ xgn1 close_n az gx vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 xgn2 gx azd vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xgp1 close_n az vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xgp2 close_n azd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Holds the stack node at VSS while az is low. Left floating through compare, gx was kicked to
+* -0.2 V (note on floating stack nodes). Off before azd rises, so the close delay stays.
+xgk gx dl1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Stage 1 switch driver
 xs1n sw1 close_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -15,6 +15,9 @@ Xvref_on_pa vref_on_m open vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.40
 Xvref_on_pb vref_on drive_sense vref_on_m vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xvref_on_na vref_on open vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xvref_on_nb vref_on drive_sense vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Stack keeper, gated like the PMOS at the rail. Each series node below has one small device
+* that holds it while its stack is off and never fights the stack (note on floating stack nodes).
+Xvref_on_k vref_on_m open vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xvref_b1_p vref_on_n vref_on vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xvref_b1_n vref_on_n vref_on vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xvref_b2_p vref_on_b vref_on_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -44,6 +47,9 @@ Xdrive_pc drive vref_sense drive_r vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=
 Xdrive_na drive az vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xdrive_nb drive vref_sense vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xdrive_nc drive released_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* stack keepers
+Xdrive_km drive_m az vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xdrive_kr drive_r released_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * complementary drive with matched delay
 * The pass gate stands in for the inverter of the other branch, so the PMOS and the NMOS
@@ -101,10 +107,14 @@ Xseg1_gp_pa seg1_gp drive_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.1
 Xseg1_gp_pb seg1_gp seg1_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg1_gp_na seg1_gp drive_d seg1_gp_m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg1_gp_nb seg1_gp_m seg1_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Stack keepers on the code alone. A keeper of the NOR's node switched by drive_n slowed
+* drive_n and the fixed part's switch behind the base by enough to kick the top plate.
+Xseg1_gp_k seg1_gp_m seg1_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg1_gn_pa seg1_gn_m drive_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg1_gn_pb seg1_gn seg1_b seg1_gn_m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg1_gn_na seg1_gn drive_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg1_gn_nb seg1_gn seg1_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xseg1_gn_k seg1_gn_m seg_vss1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * segment 2
 Xseg2_vref_p bot2 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -118,10 +128,12 @@ Xseg2_gp_pa seg2_gp drive_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.1
 Xseg2_gp_pb seg2_gp seg2_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg2_gp_na seg2_gp drive_d seg2_gp_m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg2_gp_nb seg2_gp_m seg2_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xseg2_gp_k seg2_gp_m seg2_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg2_gn_pa seg2_gn_m drive_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg2_gn_pb seg2_gn seg2_b seg2_gn_m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg2_gn_na seg2_gn drive_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg2_gn_nb seg2_gn seg2_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xseg2_gn_k seg2_gn_m seg_vss2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * segment 3
 Xseg3_vref_p bot3 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -135,10 +147,12 @@ Xseg3_gp_pa seg3_gp drive_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.1
 Xseg3_gp_pb seg3_gp seg3_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg3_gp_na seg3_gp drive_d seg3_gp_m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg3_gp_nb seg3_gp_m seg3_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xseg3_gp_k seg3_gp_m seg3_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg3_gn_pa seg3_gn_m drive_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg3_gn_pb seg3_gn seg3_b seg3_gn_m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg3_gn_na seg3_gn drive_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg3_gn_nb seg3_gn seg3_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xseg3_gn_k seg3_gn_m seg_vss3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * segment 4
 Xseg4_vref_p bot4 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -152,10 +166,12 @@ Xseg4_gp_pa seg4_gp drive_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.1
 Xseg4_gp_pb seg4_gp seg4_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg4_gp_na seg4_gp drive_d seg4_gp_m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg4_gp_nb seg4_gp_m seg4_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xseg4_gp_k seg4_gp_m seg4_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg4_gn_pa seg4_gn_m drive_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg4_gn_pb seg4_gn seg4_b seg4_gn_m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg4_gn_na seg4_gn drive_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg4_gn_nb seg4_gn seg4_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xseg4_gn_k seg4_gn_m seg_vss4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * segment 5
 Xseg5_vref_p bot5 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -169,10 +185,12 @@ Xseg5_gp_pa seg5_gp drive_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.1
 Xseg5_gp_pb seg5_gp seg5_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg5_gp_na seg5_gp drive_d seg5_gp_m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg5_gp_nb seg5_gp_m seg5_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xseg5_gp_k seg5_gp_m seg5_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg5_gn_pa seg5_gn_m drive_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg5_gn_pb seg5_gn seg5_b seg5_gn_m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg5_gn_na seg5_gn drive_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg5_gn_nb seg5_gn seg5_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xseg5_gn_k seg5_gn_m seg_vss5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * segment 6
 Xseg6_vref_p bot6 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -186,10 +204,12 @@ Xseg6_gp_pa seg6_gp drive_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.1
 Xseg6_gp_pb seg6_gp seg6_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg6_gp_na seg6_gp drive_d seg6_gp_m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg6_gp_nb seg6_gp_m seg6_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xseg6_gp_k seg6_gp_m seg6_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg6_gn_pa seg6_gn_m drive_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg6_gn_pb seg6_gn seg6_b seg6_gn_m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg6_gn_na seg6_gn drive_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg6_gn_nb seg6_gn seg6_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xseg6_gn_k seg6_gn_m seg_vss6 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * segment 7
 Xseg7_vref_p bot7 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -203,10 +223,12 @@ Xseg7_gp_pa seg7_gp drive_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.1
 Xseg7_gp_pb seg7_gp seg7_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg7_gp_na seg7_gp drive_d seg7_gp_m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg7_gp_nb seg7_gp_m seg7_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xseg7_gp_k seg7_gp_m seg7_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg7_gn_pa seg7_gn_m drive_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg7_gn_pb seg7_gn seg7_b seg7_gn_m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg7_gn_na seg7_gn drive_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg7_gn_nb seg7_gn seg7_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xseg7_gn_k seg7_gn_m seg_vss7 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * segment 8
 Xseg8_vref_p bot8 vref_gp vref vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -220,9 +242,11 @@ Xseg8_gp_pa seg8_gp drive_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.1
 Xseg8_gp_pb seg8_gp seg8_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg8_gp_na seg8_gp drive_d seg8_gp_m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xseg8_gp_nb seg8_gp_m seg8_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xseg8_gp_k seg8_gp_m seg8_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg8_gn_pa seg8_gn_m drive_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg8_gn_pb seg8_gn seg8_b seg8_gn_m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xseg8_gn_na seg8_gn drive_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xseg8_gn_nb seg8_gn seg8_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xseg8_gn_k seg8_gn_m seg_vss8 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends switches

@@ -7,7 +7,7 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 | Block | File | Devices | Notes |
 |---|---|---|---|
 | attenuator | `spice/attenuator.sp` | 24 cap_cmim | exact values from Vth = 0.6·500 fF/C_A, area and edge terms of the kit's model, each segment its own instance |
-| switches | `spice/switches.sp` | about 160 MOS, 2 rppd, 3 cap_cmim | VREF transmission gates with PMOS dummies of 0.52 of their gates driven in step, a 100 fF VREF reservoir, RC delays for the break-before-make, the base and the fixed part driven from one split so they move together |
+| switches | `spice/switches.sp` | about 180 MOS, 2 rppd, 3 cap_cmim | VREF transmission gates with PMOS dummies of 0.52 of their gates driven in step, a 100 fF VREF reservoir, RC delays for the break-before-make, the base and the fixed part driven from one split so they move together, a keeper on every series node of the gate logic |
 | comparator | `spice/comparator.sp` | 3 pseudo-NMOS stages, phase sequencer, constant-gm bias | stage 1 input 12/0.5 um, fast headers 3/1 um and 1/1 um mirrored from the bias, slow headers 0.4/8 um and 0.2/8 um, 6/0.5 um auto-zero switch with half-size dummies on both sides, 14 fF coupling into 2/0.5 um stages |
 | out_latch | `spice/out_latch.sp` | pseudo-NMOS input, two gain stages, StrongARM stage, NAND set/reset latch | the input stage switches 55 to 100 mV below stage 3's auto-zero level, so an unresolved comparator reads as a trip, and nothing regenerates between `strobe` edges |
 | por | `spice/por.sp` | ratioed PMOS and NMOS level detector, rppd and cap_cmim delay, Schmitt, dip kick from a 0.4 pF store with a rail-level decision | the kick fires on any fall of a PMOS threshold below the stored rail, and only the decision, set near 0.55 to 0.8 V, empties the detector |
