@@ -61,7 +61,7 @@ The keepers left the stop of `droop_fast` at slow_cold where it was, so the proj
 | slow_cold | stop at 6.504 us | 123.865 ns, 21 min |
 | fast_cold | 122.936 ns | 122.936 ns |
 
-The ss run of `current_fast`, which stopped at 6.56 us with 2 ns, ran to its end with 0.5 ns at 72.08 uA (plain ngspice on its deck, keepers in). The benches keep their 2 ns until the setting has been run at every corner of both.
+The ss run of `current_fast`, which stopped at 6.56 us with 2 ns, ran to its end with 0.5 ns at 72.08 uA (plain ngspice on its deck, keepers in). Both benches now run with a longest step of 0.5 ns at every corner.
 
 ## Open
 
