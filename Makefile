@@ -2,6 +2,7 @@
 
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/headsag.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/headsag_ctrl.sv
 export TMPDIR := /tmp
 
@@ -43,9 +44,8 @@ function: logic gates
 test: logic gates
 	python3 -m pytest -q tests
 	signoff lock
-	signoff run $(CONFIG)
-	@echo "Pending items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -22,4 +22,4 @@ The start-up now senses the loop. A PMOS copy of the loop current (1 um by 1 um 
 | follower, 0.15 by 10 um pull-up, 4 by 0.5 um pull-down | 5 to 22 mV, off | about 100 ns at slow_hot and 0.9 V, since the pull-down fought the follower as nbias rose |
 | sensed copy as above | 0.85 to 1.24 V against rails of 0.9 to 1.32 V, off | 50 ns |
 
-The start-up bench's row holds with it (`startup_az` 0.0001 mV at slow_cold and fast_cold, `signoff sim`, schematic). Without the follower's share the loop alone set the headers, and stage 1 was then short of current at slow_cold (note on the bias line kicked in compare), so the loop's resistor went from 60 um to 45 um. Stage 1 now draws 19.6 uA at typ and 1.2 V and 13.1 uA at slow_cold and 0.9 V (same bench).
+The start-up bench's row holds with it (`startup_az` 0.0001 mV at slow_cold and fast_cold, `signoff sim`, schematic). Without the follower's share the loop alone set the headers, and stage 1 was then short of current at slow_cold (note on the bias line kicked in compare), so the loop's resistor went from 60 um to 45 um. Stage 1 now draws 19.6 uA at typ and 1.2 V and 13.1 uA at slow_cold and 0.9 V (same bench). With the bias copy of the note on the bias line kicked in compare, the whole monitor draws 78.4 uA in fast mode at tt and 86.7 uA at ff, 1.2 V and 27 C, against 73.0 and 78.4 uA before and a limit of 90 uA (`current_fast`, `signoff sim`, schematic).
