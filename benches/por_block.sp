@@ -15,7 +15,7 @@ set num_threads=1
 
 * quasi-static ramps of 100 ms up and down give the release and assert levels
 alter @Vrail[pwl] = [ 0 0 1u 0 100.001m 1.2 110m 1.2 210m 0.3 ]
-tran 10u 210m
+tran 10u 210m 0 1u
 let x = v(por_n) - 0.5*v(vdd)
 meas tran t03 when v(vdd)=0.3 rise=1
 meas tran t_level when x=0 rise=1 from=t03

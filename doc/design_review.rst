@@ -373,3 +373,31 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - The VREF gates open with stage 1's release and the plates are driven after
        ``released_n``. The kick returns as a fixed offset of about 2 mV of top plate.
      - ``settle`` at every corner, note on the VREF gate kick
+   * - T29
+     - Floating stack nodes of the switches' and the comparator's gate logic were kicked
+       beyond the rails in compare, and the gate-level benches stopped ngspice on clock edges
+       (droop_fast at slow_cold, current_fast in its ss run).
+     - serious
+     - A keeper on every series node of the project's own gates, node shunts of 10 fA/V in the
+       benches, and a 0.5 ns longest step in the two gate-level benches.
+     - ``droop_fast`` and ``current_fast`` at every corner, note on floating stack nodes
+   * - T30
+     - The POR's leakage lift, an NMOS sized for slow_hot, leaked 17 times as much at ff and
+       125 C and held the monitor in reset. At tt and 125 C it released at 1.05 V.
+     - serious
+     - A lift from PMOS leakage capped by a PMOS copy of the sensor. The 0.5 V dips at tt and
+       ff at 125 C are still missed.
+     - ``crossings`` rows of ``por_block``, note on the POR lift capped by a copy of the sensor
+   * - T31
+     - The POR released at 0.543 V at sf, and at fs its 10 us ramp left ``hold`` low so the RC
+       delay alone set the release.
+     - serious
+     - The capped lift, 0.43 pF on ``sense`` and 100 fF from the rail to ``hold``.
+     - ``crossings`` rows of ``por_block`` at sf_typ and fs_typ, note on crossed corners
+   * - T32
+     - In slow mode at ff, 125 C and 0.85 V the slow headers give too little current against
+       the NMOS, the top plate drifts within the compare, and the latch's pull-up barely beats
+       its input's leakage, so every compare reads as a trip.
+     - serious
+     - Not yet mended.
+     - ``crossings`` rows of ``comparator_block`` at ff_hot_085, note on crossed corners

@@ -7,19 +7,43 @@
 * swings towards the rail and no diode drop is left below it. Both devices move
 * the same way with process, which keeps the slow and fast corners together.
 * The bleeder is above its zero-temperature-coefficient point, so the level falls
-* when hot. A gate-off NMOS adds leakage that grows with temperature and lifts it.
-XPtop sense_top vss vdd vdd sg13_lv_pmos w=0.5u l=28u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bypassed after release, its length sets the hysteresis
+* when hot. A lift from PMOS leakage, capped by a copy of the sensor's current,
+* makes up for it and for a fast PMOS.
+XPtop sense_top vss vdd vdd sg13_lv_pmos w=0.5u l=33u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bypassed after release, its length sets the hysteresis
 XPbypass sense_top hold vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ shorts the top segment once hold is low
 XPsensor sense vss sense_top vdd sg13_lv_pmos w=0.5u l=133u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ length sets the level against the bleeder
 XNbleed sense vdd vss vss sg13_lv_nmos w=0.15u l=394u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ 0.15 um wide to keep gate leakage down, length sets the level
-XNleak sense vss vss vss sg13_lv_nmos w=9u l=0.2u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ width sets the lift at slow_hot, short for its leakage
-XCsense sense vss cap_cmim w=13u l=13u $ 0.25 pF, holds sense down against gate coupling on the 10 us ramp
+XPup sense vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gate-off, trims the lift when hot
+XCsense sense vss cap_cmim w=17u l=17u $ 0.43 pF, holds sense down against the bleeder's gate coupling on the 10 us ramp
+
+* lift
+* Gate-off PMOS leakage, mirrored onto sense, grows with temperature and with a
+* fast PMOS, as the sensor's gain on the bleeder does. A PMOS copy of the sensor
+* caps it, so at ff and 125 C the lift stays a fraction of the sensor's current.
+XPleak lk_in vdd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate-off, its leakage sets the lift
+XNlkd lk_in lk_in vss vss sg13_lv_nmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ mirror input, narrow for gain
+XNlk lift_s lk_in vss vss sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ mirror output, 40 times the input
+XNcap sense cap_g lift_s vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ caps the lift at the copy's current
+* The copy is ten segments, since one 550 um device couples rail ripple into cap_g
+* as a lumped charge and opened the cap on every ripple period.
+XPcopy0 copy_1 vss vdd vdd sg13_lv_pmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of the sensor, total length sets the cap
+XPcopy1 copy_2 vss copy_1 vdd sg13_lv_pmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcopy2 copy_3 vss copy_2 vdd sg13_lv_pmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcopy3 copy_4 vss copy_3 vdd sg13_lv_pmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcopy4 copy_5 vss copy_4 vdd sg13_lv_pmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcopy5 copy_6 vss copy_5 vdd sg13_lv_pmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcopy6 copy_7 vss copy_6 vdd sg13_lv_pmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcopy7 copy_8 vss copy_7 vdd sg13_lv_pmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcopy8 copy_9 vss copy_8 vdd sg13_lv_pmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcopy9 cap_g vss copy_9 vdd sg13_lv_pmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNcapd cap_g cap_g vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror input of the cap
 
 * restore
-* Sense rests 0.02 to 0.3 V below the rail once released (0.3 V when hot), so
-* the pull-up is small to keep its leakage down.
-XPi hold sense vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ small, sets the threshold with XNi
-XNi hold sense vss vss sg13_lv_nmos w=0.6u l=0.5u as=0.20p ad=0.20p ps=1.88u pd=1.88u $ twice XPi, puts the threshold low on sense
+* Once released, sense rests 0.28 V below a 1.2 V rail at typ and 0.4 V when hot
+* (DC sweeps of the detector), so the pull-up is small to keep its leakage down.
+XPi hold sense vdd vdd sg13_lv_pmos w=0.3u l=1.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ small, sets the threshold with XNi
+XNi hold sense vss vss sg13_lv_nmos w=0.9u l=0.5u as=0.31p ad=0.31p ps=2.48u pd=2.48u $ stronger than XPi, puts the threshold low on sense
+XChold vdd hold cap_cmim w=8u l=8u $ about 100 fF, lifts hold with the rail while every device is subthreshold
 
 * dip kick
 * The store capacitor follows the rail through a long PMOS, and in reset also
