@@ -18,54 +18,57 @@ Headsag is a sampled brown-out and supply monitor for the 1.2 V core rail of a p
 
 ## Results
 
-The figures below come from two runs of `.ci/run` on clean clones with an empty HOME, on the schematic with estimated wire loads (no block is drawn yet). The run of commit 3ab3947 gave SIGNOFF FAIL only because the pending list had not been set from it yet. The list `signoff/pending` was then set from its report, and the commits after it changed only documents, comments and that list. The run of commit f03a9e7 gave the same figures for every row and the verdict SIGNOFF OPEN: every row that missed stands in the pending list with its figures and causes. Only SIGNOFF PASS is a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
+The figures below come from one run of `.ci/run` on a clean clone of commit 47d226b with an empty HOME, on the schematic with estimated wire loads (no block is drawn yet). It gave SIGNOFF OPEN for the crossed corners and SIGNOFF FAIL for the main configuration, because the pending list had not been set from it yet: rows that had been met before missed at slow_cold after the POR's change, and some runs stopped ngspice. The list `signoff/pending` was then set from its report, and the commits after it change only documents and that list. Only SIGNOFF PASS is a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
 
-| Row | Limit | Result (schematic) |
+| Row | Limit | Result (schematic, CI run of 47d226b) |
 |---|---|---|
-| Threshold error, fast mode | within 20 mV | -5.6 to +3.2 mV at typ, -11.3 to +9.3 mV at slow_hot over six samples, -10.2 to +6.9 mV at slow_cold, -4.6 to +2.6 mV at fast_cold; open, because slow_hot samples 1 and 3 gave no value (a probe stopped ngspice) |
-| Threshold error, slow mode | within 20 mV | +0.9 to +4.9 mV at typ, +0.9 to +4.4 mV at slow_hot, -0.1 to +3.0 mV at slow_cold, +0.9 to +5.8 mV at fast_cold |
-| Hysteresis, fast mode | 10 to 30 mV | 19.0 to 22.0 mV in every sample that gave a value |
-| Hysteresis, slow mode | 10 to 30 mV | 19.5 to 20.5 mV |
-| Droop flagged, fast mode | at most 200 ns | 122.9 ns at fast_cold; the gate-level runs at typ, slow_hot and slow_cold stopped ngspice |
-| Droop flagged, slow mode | at most 150 us | 88.6 us at typ, slow_hot and fast_cold; the slow_cold run stopped ngspice at 69.7 us |
-| Ripple, false flags | 0 | 0 at every corner |
+| Threshold error, fast mode | within 20 mV | -6.9 to +4.7 mV at typ, -7.5 to +6.6 mV at slow_hot, -14.4 to -0.3 mV at slow_cold, -5.1 to +5.6 mV at fast_cold |
+| Threshold error, slow mode | within 20 mV | open, slow_cold sample 6 gave no value (a probe stopped ngspice) |
+| Hysteresis, fast mode | 10 to 30 mV | 19.0 to 20.5 mV in every sample |
+| Hysteresis, slow mode | 10 to 30 mV | open, for the same probe |
+| Droop flagged, fast mode | at most 200 ns | 123.2 ns (typ), 123.4 ns (slow_hot), 122.9 ns (fast_cold); open at slow_cold, where `rst_n` was not yet released at the droop |
+| Droop flagged, slow mode | at most 150 us | 88.6 us at typ and fast_cold; open at slow_cold (as above) and slow_hot (ngspice stopped) |
+| Ripple, false flags | 0 | 0 at typ, slow_hot and fast_cold; 2 at slow_cold, where `rst_n` was not yet released at the window's start |
 | Reset held and confirmations, 10 us ramp | held, at least 2 | held, 2 at every corner |
-| Reset held and confirmations, 1 ms ramp | held, at least 2 | held, 2 or 3 at every corner |
-| Supply current, fast mode, 1.2 V 27 C | at most 90 uA | 73.0 uA (tt) and 78.4 uA (ff); the ss run stopped ngspice |
-| Supply current, slow mode, 1.2 V 27 C | at most 2 uA | 0.40 to 0.56 uA, without the logic's own current |
+| Reset held and confirmations, 1 ms ramp | held, at least 2 | held, 2 (typ) and 3 (fast_cold); open at slow_hot and slow_cold (ngspice stopped) |
+| Supply current, fast mode, 1.2 V 27 C | at most 90 uA | 78.5 uA (tt), 72.3 uA (ss), 86.8 uA (ff) |
+| Supply current, slow mode, 1.2 V 27 C | at most 2 uA | 0.43 to 0.68 uA, without the logic's own current |
 | Whole monitor, typical | 0 failures | 0 |
-| Whole monitor, every corner | 0 failures | 0 at typ, slow_hot and fast_cold; the slow_cold run stopped ngspice at 0.42 us |
-| Phase margin of each auto-zero loop | at least 45 deg | 92.9 to 132.9 deg |
-| First-stage self-bias error after enable | at most 1 mV | 0.0005 mV at most |
+| Whole monitor, every corner | 0 failures | 0 at typ, slow_hot and slow_cold; open at fast_cold (ngspice stopped at 75.5 us) |
+| Phase margin of each auto-zero loop | at least 45 deg | 93.0 to 134.6 deg |
+| First-stage self-bias error after enable | at most 1 mV | 0.0007 mV at most |
 | Logic bench and reset test | 0 failures, 0 unknowns | 0 and 0 (Icarus, RTL) |
 | Flow, setup and hold slack at the slow and fast corners, violations | at least 0 ns, 0 | 8.74 ns, 0.074 ns, 0 (routed layout of the logic) |
 | Model, drawn core | | not built yet |
 
-The project's own rows, at every corner in the same run: the code-0 fast-mode threshold with no mismatch lies within -1.41 to -0.22 mV, a compare phase of 40 ns moves it by +0.47 (typ), +0.91 (slow_hot), +1.03 (slow_cold) and -1.22 mV (fast_cold) against a limit of 1 mV, and a conversion 10 mV above or below moves it by -0.84 mV at most. The comparator resolves 50 mV of rail overdrive in 12.1 ns at slow_cold and 0.88 V (budget 15 ns), alpha is at most 0.063 (budget 0.25), its auto-zero after a compare 50 mV from threshold settles to 0.91 mV at most (budget 1 mV), and an unresolved comparator latches as a trip in both modes. The plates settle in 11.3 ns at most, the break-before-make gap is 0.493 ns at fast_cold against 0.5 ns, the oscillator period at 0.88 V is at most 493 ns, and the POR rows hold as before.
+The project's own rows, at every corner in the same run: the code-0 fast-mode threshold with no mismatch lies within -5.2 to +2.0 mV, a compare phase of 40 ns moves it by -0.22 to +0.16 mV against a limit of 1 mV, and a conversion 10 mV above or below moves it by 0.66 mV at most. The comparator resolves 50 mV of rail overdrive in 9.9 ns at slow_cold and 0.88 V (budget 15 ns), alpha is at most 0.057 (budget 0.25), its auto-zero after a compare 50 mV from threshold settles to 0.91 mV at most (budget 1 mV), and an unresolved comparator latches as a trip in both modes. The plates settle in 9.1 ns at most, the break-before-make gap is at least 0.537 ns, the oscillator period at 0.88 V is at most 493 ns, and every POR row holds at the four corners (release level 0.643 to 0.771 V, hysteresis 61 to 74 mV, delay 4.4 to 6.7 us).
 
-The comparator now releases its stages in order and moves the plates only once they are free, on headers fed by a constant-gm bias (note on a sequenced release of the comparator chain). The fast-mode thresholds sit within a few millivolts of the slow-mode ones at every corner, which mended the slow_cold and slow_hot threshold misses and the whole monitor at slow_hot. The ngspice stops are the main open item: the gate-level benches stop on a clock edge soon after the bias turns on, where a start-up device that never fully turns off is the first suspect (note on start-up of the constant-gm bias).
+The crossed corners (`signoff/crossings.toml`, note on crossed corners) hold the POR bench at ff 125 C 0.85 V, sf, fs and tt 125 C, and the comparator bench at ff 125 C 0.85 V. The POR now meets its rows at sf and fs, and misses the 0.5 V dips at both hot corners. The comparator misses in slow mode at ff, 125 C and 0.85 V, where every compare reads as a trip. Both stand in the pending list.
+
+The comparator's decision now settles before the strobe at every corner: its bias start-up turns off, stage 1 alone hangs on the bias loop's node, and the VREF gates open with stage 1's release, so that the only step reaching the free chain is the plates' own (notes on the bias line kicked in compare and on the VREF gate kick). The open items are the stops of ngspice that remain and the POR's longer delay at slow_cold, which the whole-monitor benches do not yet allow for.
 
 ## Run time
 
 | Bench | Runs | Share of the run time |
 |---|---|---|
-| thr_fast | 32 | 102 min |
-| ripple | 4 | 85 min |
-| thr_slow | 32 | 41 min |
-| function | 4 | 37 min |
-| current_fast | 4 | 20 min |
-| settle | 4 | 17 min |
+| thr_fast | 32 | 113 min |
+| ripple | 4 | 77 min |
+| droop_fast | 4 | 49 min |
+| current_fast | 4 | 47 min |
+| thr_slow | 32 | 42 min |
+| function | 4 | 40 min |
+| por_block, crossed corners | 4 | 23 min |
+| por_block | 4 | 23 min |
+| settle | 4 | 20 min |
 | reset_fast | 4 | 17 min |
-| droop_fast | 4 | 15 min |
-| reset_slow | 4 | 12 min |
-| por_block | 4 | 10 min |
-| droop_slow | 4 | 9 min |
-| current_slow | 4 | 7 min |
-| comparator_block | 4 | 6 min |
-| other block benches, stability, start-up, fault | 17 | 3 min |
+| reset_slow | 4 | 11 min |
+| droop_slow | 4 | 11 min |
+| current_slow | 4 | 9 min |
+| comparator_block, at the four corners and one crossed corner | 5 | 8 min |
+| other block benches, stability, start-up, fault | 17 | 4 min |
 | logic bench and flow | 2 | about 2 min |
 
-The shares are the wall times of each run folder of the CI run of f03a9e7, added up, with eight runs at a time on 8 cores. Runs that stopped ngspice (droop_fast, current_fast at ss, function at slow_cold) count only up to their stop. That `.ci/run` took 49.6 minutes and 382 CPU-minutes (user and system time of the run and its children), and the run of 3ab3947 46.5 minutes and 355 CPU-minutes, against 558 CPU-minutes for commit 9903b39 on the same machine. That is within the 480 CPU-minute ceiling but above the 240 aimed at, and the row stays in the pending list with the runs that did not finish.
+The shares are the wall times of each run folder of the CI run of 47d226b, added up, with eight runs at a time on 8 cores. Runs that stopped ngspice count only up to their stop. That `.ci/run` took 67.9 minutes and 493.6 CPU-minutes (user and system time of the run and its children), above the 480 CPU-minute ceiling and the 240 aimed at. The 0.5 ns longest step of the gate-level droop and current benches and the POR bench's 1 us step on its slow ramps added most of the rise from 382 CPU-minutes, and the row stays in the pending list.
 
 ## Use
 
