@@ -66,3 +66,8 @@ The ss run of `current_fast`, which stopped at 6.56 us with 2 ns, ran to its end
 ## Open
 
 The threshold, settle, reset and start-up benches were not run again with the keepers. The first cut's thresholds moved with the levels at which the floating nodes of the switches started a conversion (note on the cost of a threshold probe), so the threshold figures of the last CI run do not carry over to this version.
+
+## In CI
+
+In the clean-clone CI run of 47d226b `droop_fast` and `current_fast` ran to their ends at every corner with the 0.5 ns step. `thr_slow` slow_cold sample 6 stopped on one probe 669 ns into its burst, on the first try and on half the step, `droop_slow` at slow_hot at 71.0 us, `function` at fast_cold at 75.5 us and `reset_slow` at slow_hot and slow_cold near the end of its ramp. Those stops are open.
+
