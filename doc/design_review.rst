@@ -401,3 +401,11 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - serious
      - Not yet mended.
      - ``crossings`` rows of ``comparator_block`` at ff_hot_085, note on crossed corners
+   * - T33
+     - With the capped POR lift the POR's delay at slow_cold grew to 6.74 us, and the
+       whole-monitor benches that start their clock at a fixed time judged the monitor at
+       slow_cold before ``rst_n`` had released.
+     - serious
+     - Not yet mended. The benches' start times or the POR's delay must move.
+     - ``droop_fast``, ``droop_slow`` and ``ripple_flags`` at slow_cold, note on the POR lift
+       capped by a copy of the sensor
