@@ -69,5 +69,4 @@ The threshold, settle, reset and start-up benches were not run again with the ke
 
 ## In CI
 
-In the clean-clone CI run of 47d226b `droop_fast` and `current_fast` ran to their ends at every corner with the 0.5 ns step. `thr_slow` slow_cold sample 6 stopped on one probe 669 ns into its burst, on the first try and on half the step, `droop_slow` at slow_hot at 71.0 us, `function` at fast_cold at 75.5 us and `reset_slow` at slow_hot and slow_cold near the end of its ramp. Those stops are open.
-
+In the clean-clone CI run of 47d226b `droop_fast` and `current_fast` ran to their ends at every corner with the 0.5 ns step. `thr_slow` slow_cold sample 6 stopped on one probe 669 ns into its burst, on the first try and on half the step, `droop_slow` at slow_hot at 71.0 us, `function` at fast_cold at 75.5 us and `reset_slow` at slow_hot and slow_cold near the end of its ramp. Those stops are open. The deck of `reset_slow` at slow_hot from that run, rerun by hand in plain ngspice with every node saved from 0.855 ms, ran to its end, so that stop too depends on the sequence of steps and was not found in the saved nodes.
