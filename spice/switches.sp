@@ -5,8 +5,9 @@
 
 * VREF opens with stage 1's release, the plates are driven once stage 3 is released
 * Stage 1 takes the VREF gates' kick before stages 2 and 3 store their levels, so the kick
-* is auto-zeroed out with them. Opened after stage 3, it reached a chain that was already
-* free and drove it to the trip side before the plates' step (note on the VREF gate kick).
+* returns only as a fixed offset of its own size once the plates are driven. Opened after
+* stage 3, it reached a chain that was already free and drove it to the trip side before the
+* plates' step (note on the VREF gate kick).
 Xopen_p open az vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xopen_n open az vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -18,7 +18,7 @@ Headsag is a sampled brown-out and supply monitor for the 1.2 V core rail of a p
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 47d226b with an empty HOME, on the schematic with estimated wire loads (no block is drawn yet). It gave SIGNOFF OPEN for the crossed corners and SIGNOFF FAIL for the main configuration, because the pending list had not been set from it yet: rows that had been met before missed at slow_cold after the POR's change, and some runs stopped ngspice. The list `signoff/pending` was then set from its report, and the commits after it change only documents and that list. Only SIGNOFF PASS is a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
+The figures below come from one run of `.ci/run` on a clean clone of commit 47d226b with an empty HOME, on the schematic with estimated wire loads (no block is drawn yet). It gave SIGNOFF OPEN for the crossed corners and SIGNOFF FAIL for the main configuration, because the pending list had not been set from it yet: rows that had been met before missed at slow_cold after the POR's change, and some runs stopped ngspice. The list `signoff/pending` was then set from its report, and the commits after it change only documents, that list and one comment in the switches. Only SIGNOFF PASS is a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
 
 | Row | Limit | Result (schematic, CI run of 47d226b) |
 |---|---|---|
