@@ -9,6 +9,7 @@ vhs hdr_slow_src 0 dc 1.4
 .csparam t_probe = 86n
 .csparam t_step = 2n
 .csparam t_max = 1n
+.csparam t_retry = 0.5n
 * First windows +-32 mV at code 0 and +-8 mV at its release point: the slow corners put code 0
 * up to 26 mV low and its hysteresis up to 6 mV above a step.
 .csparam level_tap0 = 2

@@ -14,6 +14,9 @@ vhs hdr_slow_src 0 dc 0
 .csparam t_probe = 866n
 .csparam t_step = 10n
 .csparam t_max = 10n
+* A 5 ns step repeated a stop at slow_cold on the stage 2 release, where 1 ns ran through
+* (note on threshold probe stops).
+.csparam t_retry = 1n
 * First windows +-8 mV at code 0 and +-2 mV at its release point: slow-mode errors lie within
 * -2 to +6 mV and the hysteresis within 1 mV of a step at every corner.
 .csparam level_tap0 = 1

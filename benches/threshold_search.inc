@@ -35,8 +35,8 @@ set num_threads=1
 * +-128 mV is centred on nominal.
 * The operating point goes straight to gmin stepping (noopiter). A first Newton attempt failed
 * at every probe and, at slow_cold, left some probes with no operating point at all.
-* A probe whose transient stops, or whose operating point fails, is run once more on half the
-* longest step. A second stop ends the search, and no figure is printed.
+* A probe whose transient stops, or whose operating point fails, is run once more on the bench's
+* retry step. A second stop ends the search, and no figure is printed.
 let found = vector(9)
 let windows = vector(4)
 let windows[0] = 0.002
@@ -119,7 +119,7 @@ while tap <= 8
         if attempt > 1
           let done = 2
         end
-        let step_limit = step_limit / 2
+        let step_limit = t_retry
       end
     end
     let probes_run = probes_run + 1

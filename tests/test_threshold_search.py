@@ -23,6 +23,7 @@ def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip", level_t
         ".csparam t_probe = 10n",
         ".csparam t_step = 1n",
         ".csparam t_max = 1n",
+        ".csparam t_retry = 0.5n",
         f".csparam level_tap0 = {level_tap0}",
         f".csparam level_tap1 = {level_tap1}",
         search,
