@@ -10,9 +10,11 @@ vthr1 thr1_src 0 dc 0
 vthr0 thr0_src 0 dc 0
 
 .include $ROOT/benches/monitor_harness.inc
-* Trapezoidal integration here: with gear the end of a slow-mode burst stopped ngspice at
-* slow_hot (see the note on the d_cosim output).
-.option method=trap
+* Damped trapezoidal integration (xmu 0.4). Gear and plain trapezoidal integration both stopped
+* ngspice as the burst oscillator finished its last cycle, and plain trapezoidal rang by a few
+* millivolts from point to point on the oscillator's enable and output (note on stops at the end
+* of a burst).
+.option method=trap xmu=0.4
 
 xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 .save v(vdd) v(half) v(rst_n) v(xdut.por_n) v(xdut.az)

@@ -1,0 +1,16 @@
+# Stops at the end of a slow-mode burst
+
+In the clean-clone CI run of 47d226b, `reset_slow` stopped ngspice on its 1 ms ramp at slow_hot (0.867 ms) and slow_cold (0.927 ms) with "timestep too small, cause unrecorded". Both stops came back to the nanosecond in `signoff sim` runs of the same commit's circuit (`build/sim/r0_reset_slow_sh`, `build/sim/r0_reset_slow_sc`), so they are not chance.
+
+The slow_hot deck was rerun in plain ngspice with every node saved (`build/sim/r1_sh`, schematic). The stop falls in the last cycle of a burst. `osc_en` has fallen, the ring is finishing the high pulse that it keeps after a disable (note on the oscillator stage 1 stall), stage 1 is falling through 0.5 V as stage 5 turns its NMOS on, and the buffer after it has just begun to rise. Every node lies where the design puts it. What stands out is the solver. With trapezoidal integration `osc_en`, `osc` and the NOR's stack node `run_mid` alternate by 3 to 4 mV from one time point to the next, on steps of 2 to 20 ns, while their drivers hold still. A run with a 200 ns longest step in place of 500 ns ran through at slow_hot but stopped at typ (0.805 ms), again in the last cycle of a burst and with the same ringing (`build/sim/r4_typ`). The note on the d_cosim output records that gear integration stopped at the same point of a burst before.
+
+The bench now damps the trapezoidal rule (`xmu` 0.4 in place of 0.5), which removes the point-to-point ringing of stiff nodes and keeps second-order accuracy on the slow ramp. The longest step stays 500 ns.
+
+| Corner | Plain trapezoidal, 500 ns | Damped (xmu 0.4), 500 ns | Run folder |
+|---|---|---|---|
+| typ | held, 2 confirmations | held, 2 | `build/sim/r5_typ_500n` |
+| slow_hot | stop at 0.867 ms | held, 3 | `build/sim/r5_sh_500n` |
+| slow_cold | stop at 0.927 ms | held, 3 | `build/sim/r6_slow_cold` |
+| fast_cold | held, 3 | held, 3 | `build/sim/r6_fast_cold` |
+
+The plain-trapezoidal column is the CI run of 47d226b. The damped runs took 194 s at slow_hot, 268 s at typ and 292 s at slow_cold of CPU, two to five runs at a time.
