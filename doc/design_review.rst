@@ -409,3 +409,16 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - Not yet mended. The benches' start times or the POR's delay must move.
      - ``droop_fast``, ``droop_slow`` and ``ripple_flags`` at slow_cold, note on the POR lift
        capped by a copy of the sensor
+   * - T34
+     - A threshold probe at slow_cold stopped ngspice on the stage 2 release, and its retry on
+       half the step stopped at the same instant, so ``thr_slow`` gave no figure for one sample.
+     - moderate
+     - A stopped probe is retried on a step set by its bench (1 ns in slow mode, 0.5 ns in fast
+       mode).
+     - ``thr_slow`` at slow_cold, note on threshold probe stops on the stage 2 release
+   * - T35
+     - The 1 ms ramp of ``reset_slow`` stopped ngspice in the last cycle of a burst at slow_hot
+       and slow_cold, with trapezoidal integration ringing on the oscillator's enable.
+     - moderate
+     - Damped trapezoidal integration (``xmu`` 0.4) in that bench.
+     - ``reset_slow`` at every corner, note on stops at the end of a slow-mode burst
