@@ -11,10 +11,10 @@ Whole monitor on transistors, code 3 (falling 0.96 V, release 0.98 V), logic in 
 * d_cosim runs once in an ngspice process.
 * event times
 * Fast mode starts once the power-on reset has released at every corner, and each fast span after
-* a dip starts t_por after the rail is back, past the reset's delay of up to 6 us at the slow
-* corners. Spans are counted in conversions of 40 ns.
-.param t_por = 7u
-.param t_fast1 = 6.105u
+* a dip starts t_por after the rail is back, past the reset's release at 9 us into the ramp at
+* slow_cold. Spans are counted in conversions of 40 ns.
+.param t_por = 10u
+.param t_fast1 = 10.105u
 .param t_ramp = {t_fast1 + 0.495u}
 .param t_band = {t_ramp + 2.4u}
 .param t_droop = {t_band + 0.4u}
@@ -90,7 +90,9 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 
 .control
 set num_threads=1
-tran 10n $&t_end 0 50n
+* 20 ns longest step. On 50 ns steps ngspice stopped at fast_cold as the rail fell into the
+* 0.4 V dip (note on stops at the end of a burst).
+tran 10n $&t_end 0 20n
 let t_last = time[length(time) - 1]
 
 * each measure starts from a value that fails its check, so a measure that finds no event fails

@@ -110,8 +110,8 @@ def function_stand_in(flag, reset):
             "vrst rst_n 0 pwl(" + reset + ")",
             "bhalf half 0 v = v(vdd) / 2",
             ".subckt monitor",
-            "vhdr hdr_slow_n 0 pwl(0 1.2 11.5u 1.2 11.501u 0 12u 0 12.001u 1.2)",
-            "vpor por_n 0 pwl(0 0 4u 0 4.001u 1.2)",
+            "vhdr hdr_slow_n 0 pwl(0 1.2 15.5u 1.2 15.501u 0 16u 0 16.001u 1.2)",
+            "vpor por_n 0 pwl(0 0 8u 0 8.001u 1.2)",
             ".ends", "xdut monitor"]
 
 
@@ -120,8 +120,8 @@ def function_stand_in(flag, reset):
 GOOD_FLAG = ["braw raw 0 v = v(vdd) < (v(flag) > 0.5 ? 0.98 : 0.96) ? 1 : 0",
              "rfilter raw filtered 40k", "cfilter filtered 0 1p",
              "bflag flag 0 v = v(filtered) > 0.5 ? 1 : 0"]
-GOOD_RESET = ("0 0 5.5u 0 5.501u 1.2 75.6u 1.2 75.601u 0 99u 0 99.001u 1.2 "
-              "103.6u 1.2 103.601u 0 111u 0 111.001u 1.2")
+GOOD_RESET = ("0 0 9.5u 0 9.501u 1.2 79.6u 1.2 79.601u 0 106u 0 106.001u 1.2 "
+              "110.6u 1.2 110.601u 0 121u 0 121.001u 1.2")
 
 
 def test_function_counts_no_failure_on_a_correct_run(tmp_path):
@@ -142,7 +142,7 @@ def test_function_counts_a_flag_stuck_high(tmp_path):
 
 
 def test_function_counts_a_reset_that_never_asserts_again(tmp_path):
-    reset = "0 0 5.5u 0 5.501u 1.2"
+    reset = "0 0 9.5u 0 9.501u 1.2"
     figures, _ = run(tmp_path, "function.sp", function_stand_in(GOOD_FLAG, reset))
     assert figures["failures"] == 2
 

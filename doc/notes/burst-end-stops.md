@@ -14,3 +14,7 @@ The bench now damps the trapezoidal rule (`xmu` 0.4 in place of 0.5), which remo
 | fast_cold | held, 3 | held, 3 | `build/sim/r6_fast_cold` |
 
 The plain-trapezoidal column is the CI run of 47d226b. The damped runs took 194 s at slow_hot, 268 s at typ and 292 s at slow_cold of CPU, two to five runs at a time.
+
+## Function bench at fast_cold
+
+The same CI run stopped the function bench at fast_cold at 75.53 us (gear, 50 ns longest step), 30 ns into the fall of the rail from 1.32 V to the 0.4 V dip. Its deck rerun with every node saved (`build/sim/f0_function_fc`) stopped at the same instant. The monitor was between slow-mode bursts, every node followed the falling rail smoothly and no logic input or output changed, so the waveforms give no circuit cause. The same deck ran to its end with no failure on a 20 ns longest step (900 s of CPU, `build/sim/f1_function_fc_20n`) and with damped trapezoidal integration on the 50 ns step (673 s, `build/sim/f2_function_fc_xmu`). The damped rule then stopped at slow_cold 0.44 us into the power-up ramp (`build/sim/f4_slow_cold`), so the bench keeps gear and takes the 20 ns step. With it the deck ran to its end with no failure at slow_hot as well (785 s, `build/sim/f3_function_sh_20n`), against 643 s for the 50 ns run up to its stop at fast_cold.
