@@ -55,22 +55,17 @@ XPtrack store_a vss vdd store sg13_lv_pmos w=0.15u l=100u as=0.05p ad=0.05p ps=0
 XPiso store kick store_a store sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ isolates the store once kick is up
 XCstore store vss cap_cmim w=16u l=16u $ 0.4 pF, charges kick and feeds its reset through a 5 us dip
 XPdip kick vdd store store sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ on when the rail falls a threshold below the store
-XNkick kick vdd kick_r vss sg13_lv_nmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ reset of kick, long so that kick lasts through a dip when hot
+XNkick kick vdd kick_r vss sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ reset of kick, short for little coupling from the rail
 XNkd1 kick_r kick_r kick_s vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two diodes keep the reset weak in a dip
 XNkd2 kick_s kick_s vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ wide, so kick rests near VSS when cold
 XNclr kick hold vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ clears kick once hold is high, gated by trig it stopped the slow ramps at the Schmitt edge
 
 * rail-level decision
-* A PMOS from the store with its gate at the rail is weighed against a PMOS from
-* the rail with its gate at VSS, through a 16-fold NMOS mirror. The first wins
-* once the rail is below about half the stored rail, and both are PMOS, so the
-* level follows neither temperature nor process. A droop from 1.32 V to 0.85 V
-* leaves the store 0.47 V above the rail, far short of the rail itself.
-XPfast dec vss vdd vdd sg13_lv_pmos w=0.3u l=30u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ rail side, long for little current from the store side
-XPcmp cmp_m vdd store store sg13_lv_pmos w=0.3u l=30u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ store side, same size as XPfast
-XNcm cmp_m cmp_m vss vss sg13_lv_nmos w=0.3u l=4u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ mirror input
-XNdec dec cmp_m vss vss sg13_lv_nmos w=1.2u l=1u as=0.41p ad=0.41p ps=2.88u pd=2.88u $ mirror output, 16 times the input
-XCdec vdd dec cap_cmim w=5u l=5u $ about 40 fF, keeps dec up on a 10 us ramp
+* While kick is up, a PMOS with its gate at VSS weighs the rail against an NMOS
+* driven by kick, and the PMOS wins above about 0.55 to 0.8 V. Only below that
+* is sense emptied, so a droop to 0.85 V that fires the kick resets nothing.
+XPfast dec vss vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ rail-driven side, sets the level with XNdec
+XNdec dec kick vss vss sg13_lv_nmos w=0.15u l=24u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ kick-driven side, long for little current while kick rests
 XPd dec_n dec vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ inverter
 XNd dec_n dec vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ inverter
 XNdis sense dec_n vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u $ empties sense within the dip
