@@ -48,7 +48,7 @@ At ff_hot_085 and typ_hot the run after the mend was void, because the 5 us dip 
 
 The POR current at 1.2 V, 170 to 200 us into the 10 us ramp run, went from 88.6 to 138.7 nA at typ (same runs). After the mend it is 176.7 nA at sf_typ, 144.0 nA at fs_typ and 201.5 nA at slow_hot. The bench took 356 s of CPU at typ against 166 s before (both with the step), with two runs at a time.
 
-The 5 us dip to 0.5 V is missed at tt and ff at 125 C, and the hysteresis at ff and 125 C is 9.6 mV against a DC sweep's 57 mV. Both are traced in the note on POR dips and hysteresis when hot. The dip is missed because the rail-level decision's level falls below 0.5 V when hot and the kick reset drains the store during the fall. The hysteresis is set by leakage of XNrc at a `hold` that rests 50 to 110 mV above VSS. The 100 fF from the rail to `hold` and the weaker restore PMOS play no part.
+The 5 us dip to 0.5 V is missed at tt and ff at 125 C, and the hysteresis at ff and 125 C is 9.6 mV against a DC sweep's 57 mV. Both are traced in the note on POR dips and hysteresis when hot. The dip is missed because the rail-level decision's level falls below 0.5 V when hot and the kick reset drains the store during the fall. The hysteresis is set by leakage of XNrc at a `hold` that rests 40 to 110 mV above VSS. The 100 fF from the rail to `hold` and the weaker restore PMOS play no part.
 
 ## Hazards
 
