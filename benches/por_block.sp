@@ -14,8 +14,10 @@ Xload load por_n vdd 0 sg13g2_buf_1
 set num_threads=1
 
 * quasi-static ramps of 100 ms up and down give the release and assert levels
+* The 2 us longest step passes the Schmitt trigger's edge at every corner, where
+* 10 us stopped ngspice at fs, and moved both levels by at most 10 uV from 1 us.
 alter @Vrail[pwl] = [ 0 0 1u 0 100.001m 1.2 110m 1.2 210m 0.3 ]
-tran 10u 210m 0 1u
+tran 10u 210m 0 2u
 let x = v(por_n) - 0.5*v(vdd)
 meas tran t03 when v(vdd)=0.3 rise=1
 meas tran t_level when x=0 rise=1 from=t03

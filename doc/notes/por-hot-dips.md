@@ -1,6 +1,6 @@
 # POR dips and hysteresis when hot
 
-The POR asserts on a fast dip through the kick and the rail-level decision of the note on POR dip detection. At tt and at ff at 125 C (the crossings typ_hot and ff_hot_085) the 5 us dip to 0.5 V and the same dip 0.5 us after the release do not assert `por_n`, and at ff_hot_085 the hysteresis is 9.6 mV against the specification's 30 mV. Both were traced to their cause. Three attempts at a mend were made and none met every row at every corner, so the circuit is unchanged. A shorter quasi-static ramp for the bench left its figures in place but stopped ngspice at one corner, and was not kept.
+The POR asserts on a fast dip through the kick and the rail-level decision of the note on POR dip detection. At tt and at ff at 125 C (the crossings typ_hot and ff_hot_085) the 5 us dip to 0.5 V and the same dip 0.5 us after the release do not assert `por_n`, and at ff_hot_085 the hysteresis is 9.6 mV against the specification's 30 mV. Both were traced to their cause. Three attempts at a mend were made and none met every row at every corner, so the circuit is unchanged. The bench's quasi-static ramps now run on a 2 us longest step, which moved no figure by more than 10 uV and cut the bench's CPU time at typ by about 16%.
 
 ## Cause of the missed dips
 
@@ -62,20 +62,23 @@ The POR current is the mean at 1.2 V, 170 to 200 us into the 10 us ramp run. The
 
 ## Quasi-static ramp of the bench
 
-The ramps of 100 ms up and down took a third to a half of the bench's CPU time. A shorter ramp was tried and not kept. It held the former slopes (12 mV/ms up, 9 mV/ms down) only between 0.45 V and 1.0 V, moved three to eight times faster outside that band, and lasted 137 ms in place of 210 ms, with the same 1 us longest step. Both ramps were run alone with the circuit of the main line (`build/qsx/A_CORNER` for the bench's ramp, `build/qsx/B_CORNER` for the shorter one, plain ngspice, schematic, with the corner lines of `build/exp/runs`). CPU is user and system time, with other work on the machine.
+The ramps of 100 ms up and down took a third to a half of the bench's CPU time on a 1 us longest step. The bench now takes them on a 2 us longest step, with the same rail. Both steps were run on the ramps alone with the circuit of the main line (`build/qsx/A_CORNER` for 1 us, `build/qsx/D_CORNER` for 2 us, plain ngspice, schematic, with the corner lines of `build/exp/runs`). CPU is user and system time of each run, with other work on the machine.
 
-| Corner | Release level, bench's ramp (V) | Release level, shorter ramp (V) | Assert level, bench's ramp (V) | Assert level, shorter ramp (V) | CPU (s) |
-|---|---|---|---|---|---|
-| typ | 0.6886029 | 0.6886041 | 0.6181370 | 0.6181367 | 164.9, 112.2 |
-| slow_hot | 0.6949271 | 0.6949265 | 0.6253179 | 0.6253176 | 129.9, 89.1 |
-| slow_cold | 0.7713047 | 0.7713013 | 0.6971484 | none | 157.1, 87.4 |
-| fast_cold | 0.6425372 | 0.6425349 | 0.5812686 | 0.5812683 | 139.3, 81.7 |
-| typ_hot | 0.6858216 | 0.6858182 | 0.6421645 | 0.6421625 | 125.3, 89.0 |
-| ff_hot_085 | 0.7142311 | 0.7142312 | 0.7046684 | 0.7046572 | 129.1, 86.5 |
-| sf_typ | 0.6531342 | 0.6531337 | 0.5585572 | 0.5585569 | 143.5, 93.7 |
+| Corner | Release level, 1 us (V) | Release level, 2 us (V) | Assert level, 1 us (V) | Assert level, 2 us (V) | Hysteresis, 1 us and 2 us (mV) | CPU, 1 us and 2 us (s) |
+|---|---|---|---|---|---|---|
+| typ | 0.6886029 | 0.6885984 | 0.6181370 | 0.6181378 | 70.466, 70.461 | 164.9, 54.8 |
+| slow_hot | 0.6949271 | 0.6949216 | 0.6253179 | 0.6253179 | 69.609, 69.604 | 129.9, 75.0 |
+| slow_cold | 0.7713047 | 0.7712957 | 0.6971484 | 0.6971511 | 74.156, 74.145 | 157.1, 59.0 |
+| fast_cold | 0.6425372 | 0.6425274 | 0.5812686 | 0.5812704 | 61.269, 61.257 | 139.3, 65.1 |
+| typ_hot | 0.6858216 | 0.6858142 | 0.6421645 | 0.6421690 | 43.657, 43.645 | 125.3, 76.3 |
+| ff_hot_085 | 0.7142311 | 0.7142237 | 0.7046684 | 0.7046639 | 9.563, 9.560 | 129.1, 78.9 |
+| sf_typ | 0.6531342 | 0.6531276 | 0.5585572 | 0.5585581 | 94.577, 94.570 | 143.5, 72.3 |
+| fs_typ | 0.7126257 | 0.7126214 | 0.6567265 | 0.6567279 | 55.899, 55.894 | 126.6, 61.1 |
 
-The levels moved by at most 11 uV, and the ramp cost 30 to 45% less. At slow_cold, however, the shorter ramp stopped ngspice at the assert ("timestep too small" at `vdd`, 104.48 ms, rail 0.697 V), the hazard at the Schmitt trigger's edge that the note on crossed corners of the block benches met at fs. The bench keeps its ramp, and its CPU time is unchanged (317 s at typ by `signoff sim` in `build/sim/a0_typ`, with two runs at a time). The 97 MHz ripple case takes most of the rest (158 s at typ in `build/sim/a0_typ_split`, plain ngspice), and was not changed.
+The levels moved by at most 10 uV and the hysteresis by at most 0.012 mV, against the 24 uV that the rail moves in one 2 us step. No run stopped. The whole bench at typ by `signoff sim` (`build/sim/s2_typ`) took 235 s of CPU against 280 s for the former deck rerun in plain ngspice at the same time (`build/sim/a1_typ_old`), and 317 s for `build/sim/a0_typ` earlier with two runs at a time. Its figures are those of the table and, for the other cases, those of `build/sim/a0_typ` (delay 4.893 us, every dip asserted, no assertion on the droop, one release under ripple). At slow_cold the whole bench (`build/sim/s2_slow_cold`) met every row, with a release level of 0.7713 V, 74.1 mV of hysteresis and a delay of 6.74 us, in 246 s of CPU. The 97 MHz ripple case takes most of the rest (158 s at typ in `build/sim/a0_typ_split`, plain ngspice), and was not changed.
+
+A shorter ramp on the 1 us step was tried first. It held the former slopes only between 0.45 V and 1.0 V and moved three to eight times faster outside that band, 137 ms in place of 210 ms (`build/qsx/B_CORNER`). It moved the levels by at most 11 uV and cost 30 to 45% less, but at slow_cold it stopped ngspice at the assert ("timestep too small" at `vdd`, 104.48 ms, rail 0.697 V), the hazard at the Schmitt trigger's edge that the note on crossed corners of the block benches met at fs. It was not kept.
 
 ## What was not run
 
-The second attempt was not run with `signoff sim` at ff_hot_085, fs_typ, sf_typ, typ, slow_hot or fast_cold. The third was not run at typ, slow_hot, fast_cold or sf_typ, and its stop at fs_typ was not traced. ff_hot_085_wcs was not run. The shorter ramp was not run at fs_typ. A decision that holds its level when hot and keeps the store up through an early dip at ff and 125 C as well as at fs stays open.
+The second attempt was not run with `signoff sim` at ff_hot_085, fs_typ, sf_typ, typ, slow_hot or fast_cold. The third was not run at typ, slow_hot, fast_cold or sf_typ, and its stop at fs_typ was not traced. ff_hot_085_wcs was not run. The shorter ramp of the last section was not run at fs_typ, and the whole bench with the 2 us step was run at typ and slow_cold only. A decision that holds its level when hot and keeps the store up through an early dip at ff and 125 C as well as at fs stays open.
