@@ -26,11 +26,11 @@ xcrest top 0 cap_cmim w=7.3u l=7.3u
 * because the gate-drain capacitance makes its correction report passive feedthrough as
 * loop gain above 1 GHz.
 .include $ROOT/spice/comparator.sp
-xbias pquiet pbias hdr_fast_n vdd 0 comparator_bias
+xbias pquiet pbias hdr_fast_n hdr_slow_n vdd 0 comparator_bias
 xdrv az az_late released_n sw1 dm1 sw2 dm2 sw3 dm3 pbias hdr_slow_n vdd 0 comparator_drivers
-xstage1 gate1 top s1 sw1 dm1 pquiet hdr_slow_n vdd 0 comparator_input
-xstage2 s1 gate2 g2 s2 sw2 dm2 pbias hdr_slow_n vdd 0 comparator_coupled
-xstage3 s2 gate3 g3 out sw3 dm3 pbias hdr_slow_n vdd 0 comparator_coupled
+xstage1 gate1 top s1 sw1 dm1 pquiet vdd 0 comparator_input
+xstage2 s1 gate2 g2 s2 sw2 dm2 pbias vdd 0 comparator_coupled
+xstage3 s2 gate3 g3 out sw3 dm3 pbias vdd 0 comparator_coupled
 xlat out az por_n pbias hdr_fast_n hdr_slow_n trip vdd 0 out_latch
 vpor por_n 0 {vdd}
 

@@ -399,8 +399,11 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
        the NMOS, the top plate drifts within the compare, and the latch's pull-up barely beats
        its input's leakage, so every compare reads as a trip.
      - serious
-     - Not yet mended.
-     - ``crossings`` rows of ``comparator_block`` at ff_hot_085, note on crossed corners
+     - The slow mode runs the constant-gm bias on a longer resistor in place of the slow
+       headers, which lifts stage 1's auto-zero level from 43 to 128 mV there and gives the
+       latch's input stage 13 times its input's leakage.
+     - ``crossings`` rows of ``comparator_block`` at ff_hot_085, ``current_slow``, note on
+       slow-mode bias against hot leakage
    * - T33
      - With the capped POR lift the POR's delay at slow_cold grew to 6.74 us, and the
        whole-monitor benches that start their clock at a fixed time judged the monitor at

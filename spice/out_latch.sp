@@ -9,9 +9,9 @@
 * A third of the comparator's third-stage current density, on a quarter of the first cut's
 * gate area, which loaded stage 3
 xni sense in vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 0.6 of a bias branch from the bias copy, and 0.5 uA at typ and 1.2 V
+* 0.6 of a bias branch from the bias copy, in both modes. In slow mode 2.0 uA at ff 125 C
+* and 0.88 V, 13 times the input device's leakage with its gate at VSS.
 xpf sense pbias vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xps sense hdr_slow_n vdd vdd sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Parks the input low while both headers are off
 xpk1 sense hdr_fast_n park vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

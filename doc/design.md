@@ -8,10 +8,10 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 |---|---|---|---|
 | attenuator | `spice/attenuator.sp` | 24 cap_cmim | exact values from Vth = 0.6·500 fF/C_A, area and edge terms of the kit's model, each segment its own instance |
 | switches | `spice/switches.sp` | about 180 MOS, 2 rppd, 3 cap_cmim | VREF transmission gates with PMOS dummies of 0.52 of their gates driven in step, a 100 fF VREF reservoir, RC delays for the break-before-make, the base and the fixed part driven from one split so they move together, a keeper on every series node of the gate logic |
-| comparator | `spice/comparator.sp` | 3 pseudo-NMOS stages, phase sequencer, constant-gm bias with a copy for the later stages | stage 1 input 12/0.5 um, fast headers 3/1 um and 1/1 um mirrored from the bias, slow headers 0.4/8 um and 0.2/8 um, 6/0.5 um auto-zero switch with half-size dummies on both sides, 14 fF coupling into 2/0.5 um stages |
+| comparator | `spice/comparator.sp` | 3 pseudo-NMOS stages, phase sequencer, constant-gm bias with a copy for the later stages | stage 1 input 12/0.5 um, headers 3/1 um and 1/1 um mirrored from the bias in both modes, 6/0.5 um auto-zero switch with half-size dummies on both sides, 14 fF coupling into 2/0.5 um stages |
 | out_latch | `spice/out_latch.sp` | pseudo-NMOS input, two gain stages, StrongARM stage, NAND set/reset latch | the input stage switches 55 to 100 mV below stage 3's auto-zero level, so an unresolved comparator reads as a trip, and nothing regenerates between `strobe` edges |
 | por | `spice/por.sp` | ratioed PMOS and NMOS level detector with a PMOS leakage lift capped by a copy of the sensor, rppd and cap_cmim delay, Schmitt, dip kick from a 0.4 pF store with a rail-level decision | the kick fires on any fall of a PMOS threshold below the stored rail, and only the decision, set near 0.55 to 0.8 V, empties the detector |
-| burst_osc | `spice/burst_osc.sp` | five pseudo-NMOS stages | the comparator's slow header (0.2/8 um) and 1 um NMOS inputs, so its period tracks the comparator's slow speed |
+| burst_osc | `spice/burst_osc.sp` | five pseudo-NMOS stages | 0.2/8 um headers with their gates at VSS, the size of the comparator's former slow headers, and 1 um NMOS inputs |
 
 ## Choices
 
@@ -21,7 +21,7 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 
 **Auto-zero starts after the strobe.** In fast mode `strobe` is the clock itself and `az` rises on the same edge, but the comparator's close delay holds stage 1's switch open and also drives the switches (`az_late`), so the plates stay driven and VREF off until the latch has decided. In slow mode the logic holds compare half an oscillator period past the strobe.
 
-**The fast headers follow a constant-gm bias.** A beta multiplier on rppd in weak inversion, on only in fast mode, feeds stage 1's header from its own node, and every other fast header, the latch's input stage and the release delay from a diode-connected copy, so the swings of the later stages in compare do not reach stage 1's current (note on the bias line kicked in compare). Its start-up senses a copy of the loop current and turns fully off once the loop runs. Headers with their gates at VSS gave a third of their 1.2 V current at 0.9 V, and the slow corners at the low rail set the speed, while the current row is judged at 1.2 V.
+**The headers follow a constant-gm bias.** A beta multiplier on rppd in weak inversion feeds stage 1's header from its own node, and every other fast header, the latch's input stage and the release delay from a diode-connected copy, so the swings of the later stages in compare do not reach stage 1's current (note on the bias line kicked in compare). Its start-up senses a copy of the loop current and turns fully off once the loop runs. Headers with their gates at VSS gave a third of their 1.2 V current at 0.9 V, and the slow corners at the low rail set the speed, while the current row is judged at 1.2 V. In slow mode the same loop runs during a burst on three times the resistance, at about a third of its fast current. The slow headers with their gates at VSS that stood there before gave stage 1 only 0.8 uA at ff, 125 C and 0.88 V, and the off auto-zero switches of fast NMOS at 125 C then leaked the decision away within the compare (note on slow-mode bias against hot leakage).
 
 **Decisions are counted one clock late.** The logic samples `trip` on the clock edge after the strobe that latched it, in both modes. In fast mode the first trip after a droop is latched within one conversion and confirmed two edges later, which gives about 120 ns plus the output path. In slow mode a burst's decision is counted at the next 32.768 kHz edge, so detection takes three clock periods at most.
 
