@@ -1,6 +1,6 @@
 # Crossed corners of the block benches
 
-The locked corners pair slow devices with slow passives and fast devices with fast passives, and put ff only at -40 C. The specification's ranges allow more, since the monitor must work from 0.85 to 1.32 V over -40 to 125 C. Five crossings were defined in `signoff/crossings.toml` (kind models) and the block benches were run once at each of them with `signoff sim signoff/crossings.toml BENCH --corner NAME --out build/sim/NAME_BENCH`. These runs are outside CI. Every figure below comes from the schematic. The configuration now keeps only the cases that missed. The POR's crossings hold the rows that these runs missed, with a typical-process corner at 125 C (typ_hot), for the POR after its mend (note on the POR lift capped by a copy of the sensor). The comparator bench stays at ff_hot_085 with its rows, for the slow-mode miss below, which is not mended. Both run in CI and stand in the pending list while they miss.
+The locked corners pair slow devices with slow passives and fast devices with fast passives, and put ff only at -40 C. The specification's ranges allow more, since the monitor must work from 0.85 to 1.32 V over -40 to 125 C. Five crossings were defined in `signoff/crossings.toml` (kind models) and the block benches were run once at each of them with `signoff sim signoff/crossings.toml BENCH --corner NAME --out build/sim/NAME_BENCH`. These runs are outside CI. Every figure below comes from the schematic. The configuration now keeps only the cases that missed. The POR's crossings hold the rows that these runs missed, with a typical-process corner at 125 C (typ_hot), for the POR after its mend (note on the POR lift capped by a copy of the sensor). The comparator bench stays at ff_hot_085 with its rows, for the slow-mode miss below, now mended (note on slow-mode bias against hot leakage). Both run in CI and stand in the pending list while they miss.
 
 | Crossing | MOS | Rail | Temperature | res, cap |
 |---|---|---|---|---|
@@ -79,6 +79,8 @@ The slow-mode rerun with the chain's nodes saved (`build/sim/ff_hot_085_comparat
 - The latch's slow pull-up (0.15 by 12 um) gives 194 nA at 0.88 V and its input NMOS leaks 135 nA with its gate at VSS (`build/sim/ff_hot_085_latch_branches`, devices alone). `sense` reaches only 0.59 V with the input at 0 V, and the switching level falls to 15.7 mV, against 0.15 to 0.37 V at the other crossings. Both compares read as a trip.
 
 A trip read in error is the safe side for a brown-out, but in slow mode at a 0.88 V rail this corner would flag a rail that is in range. Slow mode at higher rails was not run here. Suggested mend: slow-mode currents that stay well above leakage when hot, for example a low-current copy of the constant-gm bias for the slow headers during a burst, a latch pull-up several times the input's leakage at ff and 125 C, and a compare-to-strobe time or an auto-zero switch that holds the top plate through it. The slow-mode rows of the locked corners would have to be rerun after such a change.
+
+Mend: in slow mode the stages and the latch's input stage now draw from the constant-gm bias, run during a burst on three times its fast resistance, in place of the slow headers. At ff_hot_085 stage 1 then draws 6.9 uA, its auto-zero level is 128 mV, and the latch's input stage pulls up with 2.0 uA against 155 nA of leakage. The comparator bench meets every row at ff_hot_085 and reads all three slow-mode compares right (`build/sim/m1_ff_hot`, `signoff sim`, schematic). The figures, the trials and the rows rerun at the locked corners are in the note on slow-mode bias against hot leakage. ff_hot_085_wcs was not rerun.
 
 ## What was not run
 

@@ -25,4 +25,4 @@ In fast mode at 1.2 V and 27 C the latch draws 0.80 uA with its input held low, 
 
 A plain deck with gear and reltol 1e-3 ramped the input through the switching level and back over 24 strobe periods. It ran to its end at typ (1.2 V) and at slow_cold (0.85 V), and `trip` never changed between edges. The decisions changed between 213.6 and 216.9 mV of input at typ, around a DC switching level of 215.4 mV, and between 282.9 and 289.6 mV rising and 272.9 and 279.5 mV falling at slow_cold, around 281.4 mV. The falling side lags because `sense` rises on the header current alone.
 
-At ff and 125 C, which is not one of the locked corners, the input transistor's leakage beats the 0.5 uA slow header. `sense` then sits at 0.64 V with the input at 0 V, so a slow-mode decision there is unreliable and about 13 uA flows during a burst (diagnostic run, schematic). At ss and tt 125 C `sense` reaches 0.98 to 0.99 V. This belongs to the input stage kept from the first cut and is left for the crossed corners.
+At ff and 125 C, which is not one of the locked corners, the input transistor's leakage beats the 0.5 uA slow header. `sense` then sits at 0.64 V with the input at 0 V, so a slow-mode decision there is unreliable and about 13 uA flows during a burst (diagnostic run, schematic). At ss and tt 125 C `sense` reaches 0.98 to 0.99 V. This belongs to the input stage kept from the first cut and is left for the crossed corners. The slow header has since given way to the bias copy in slow mode, which gives 2.0 uA there (note on slow-mode bias against hot leakage).
