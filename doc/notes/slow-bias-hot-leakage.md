@@ -84,8 +84,14 @@ Other rows, `signoff sim` of the mended sources, schematic:
 | stability_az, least of six loops (deg, at least 45) | typ, slow_hot, slow_cold, fast_cold | 98.3, 95.8, 93.0, 100.0 | 98.3, 95.9, 93.1, 100.0 | `build/sim/m1_stab_CORNER` |
 | thr_slow_c0 to thr_slow_c7, mean ± 3 sigma of 8 samples (mV, within ±20) | slow_cold | no figure, sample 6 stopped ngspice; the other seven gave -1.75 to +1.25 at every code | -2.29 to +1.29 at code 0, widest -5.31 to +1.06 at code 7; single samples -4.25 to +0.25 | `build/sim/m1_thr_slow_sc` |
 | hyst_slow (mV, 10 to 30) | slow_cold | no figure, as above | 19.5 to 20.5 | `build/sim/m1_thr_slow_sc` |
+| droop_slow (us, at most 150) | typ | 88.55 | 88.55 | `build/sim/m1_droop_slow_typ` |
+| function_typ (failures, at most 0) | typ | 0 | no figure, ngspice stopped at 343 ns | `build/sim/m1_function_typ` |
 
 The before figures of these rows come from the clean-clone CI run of 47d226b, whose sources differ from the unchanged copy only in three lines of the switches. The slow-mode current doubles, because a burst now draws about 19 uA at typ and 1.2 V for the stages, the latch's input stage and the loop, where the old headers drew about 4 uA. It stays at about half the specification's 2 uA. `current_slow` still leaves out the logic's own current (pending list). The settle figures moved by one step of their search (0.0625 mV). On the mean of the samples the slow-mode thresholds at slow_cold moved by -1.25 mV at code 0 and -2.1 mV at code 7, as the search by hand above found, and every sample ran to its end, sample 6 included. The eight samples took 10.4 CPU-minutes.
+
+## The stop of the function bench
+
+The function bench at typ stopped ngspice 343 ns into the power-up ramp, with the rail at 0.35 V ("timestep too small, cause unrecorded"). Its deck rerun by hand with every node saved stopped at the same time (`build/sim/fn_stop`). In the last steps the POR's nodes `copy_1` and `sense_top` ran to -2.1 V and -0.68 V. The same deck run to 600 ns on the mended and on the unchanged comparator and latch (`build/sim/fn_new`, `build/sim/fn_base`, plain ngspice) did not stop, and in both `copy_1` fell to -3.85 V and `sense_top` to -3.2 V by 484 ns, with the two runs within 30 mV of each other. The excursion belongs to the POR on this ramp and is there with the unchanged sources, and the change moved only the solver's steps. It is left open.
 
 ## What was not run
 
