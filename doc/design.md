@@ -21,7 +21,7 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 
 **Auto-zero starts after the strobe.** In fast mode `strobe` is the clock itself and `az` rises on the same edge, but the comparator's close delay holds stage 1's switch open and also drives the switches (`az_late`), so the plates stay driven and VREF off until the latch has decided. In slow mode the logic holds compare half an oscillator period past the strobe.
 
-**The headers follow a constant-gm bias.** A beta multiplier on rppd in weak inversion feeds stage 1's header from its own node, and every other fast header, the latch's input stage and the release delay from a diode-connected copy, so the swings of the later stages in compare do not reach stage 1's current (note on the bias line kicked in compare). Its start-up senses a copy of the loop current and turns fully off once the loop runs. Headers with their gates at VSS gave a third of their 1.2 V current at 0.9 V, and the slow corners at the low rail set the speed, while the current row is judged at 1.2 V. In slow mode the same loop runs during a burst on three times the resistance, at about a third of its fast current. The slow headers with their gates at VSS that stood there before gave stage 1 only 0.8 uA at ff, 125 C and 0.88 V, and the off auto-zero switches of fast NMOS at 125 C then leaked the decision away within the compare (note on slow-mode bias against hot leakage).
+**The headers follow a constant-gm bias.** A beta multiplier on rppd in weak inversion feeds stage 1's header from its own node, and every other header, the latch's input stage and the release delay from a diode-connected copy, so the swings of the later stages in compare do not reach stage 1's current (note on the bias line kicked in compare). Its start-up senses a copy of the loop current and turns fully off once the loop runs. Headers with their gates at VSS gave a third of their 1.2 V current at 0.9 V, and the slow corners at the low rail set the speed, while the current row is judged at 1.2 V. In slow mode the same loop runs during a burst on three times the resistance, at about a third of its fast current. The slow headers with their gates at VSS that stood there before gave stage 1 only 0.8 uA at ff, 125 C and 0.88 V, and the off auto-zero switches of fast NMOS at 125 C then leaked the decision away within the compare (note on slow-mode bias against hot leakage).
 
 **Decisions are counted one clock late.** The logic samples `trip` on the clock edge after the strobe that latched it, in both modes. In fast mode the first trip after a droop is latched within one conversion and confirmed two edges later, which gives about 120 ns plus the output path. In slow mode a burst's decision is counted at the next 32.768 kHz edge, so detection takes three clock periods at most.
 
