@@ -91,7 +91,7 @@ The before figures of these rows come from the clean-clone CI run of 47d226b, wh
 
 ## The stop of the function bench
 
-The function bench at typ stopped ngspice 343 ns into the power-up ramp, with the rail at 0.35 V ("timestep too small, cause unrecorded"). Its deck rerun by hand with every node saved stopped at the same time (`build/sim/fn_stop`). In the last steps the POR's nodes `copy_1` and `sense_top` ran to -2.1 V and -0.68 V. The same deck run to 600 ns on the mended and on the unchanged comparator and latch (`build/sim/fn_new`, `build/sim/fn_base`, plain ngspice) did not stop, and in both `copy_1` fell to -3.85 V and `sense_top` to -3.2 V by 484 ns, with the two runs within 30 mV of each other. The excursion belongs to the POR on this ramp and is there with the unchanged sources, and the change moved only the solver's steps. It is left open.
+The function bench at typ stopped ngspice 343 ns into the power-up ramp, with the rail at 0.35 V ("timestep too small, cause unrecorded"). Its deck rerun by hand with every node saved stopped at the same time (`build/sim/fn_stop`). In the last steps the POR's nodes `copy_1` and `sense_top` ran to -2.1 V and -0.68 V. The same deck run to 600 ns on the mended and on the unchanged comparator and latch (`build/sim/fn_new`, `build/sim/fn_base`, plain ngspice) did not stop, and in both `copy_1` fell to -3.85 V and `sense_top` to -3.2 V by 484 ns, with the two runs within 30 mV of each other. The whole bench on the unchanged sources ran to its end with no failure (`build/base/build/sim/b0_function_typ`, `signoff sim`). The excursion belongs to the POR on this ramp and is there with the unchanged sources too, and the change in the comparator moved the solver's steps onto a stop. The row `function_typ`, met before, therefore gives no figure with this change until the POR's ramp is mended. It is left open.
 
 ## What was not run
 
