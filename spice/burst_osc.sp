@@ -17,15 +17,15 @@ XNrun run run_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u 
 * the period follows its slow-mode speed over process, temperature and rail.
 * Stage 1 keeps its header while osc is high. Gated by osc_en alone, it stalled
 * stage 1 just above the buffer threshold when osc_en fell right after a rising edge.
-XH1 s1 run_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ comparator slow header
+XH1 s1 run_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ weak header, sets the period
 XN1 s1 s5 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ L as comparator stage 2
-XH2 s2 run_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ comparator slow header
+XH2 s2 run_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ weak header, sets the period
 XN2 s2 s1 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ L as comparator stage 2
-XH3 s3 run_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ comparator slow header
+XH3 s3 run_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ weak header, sets the period
 XN3 s3 s2 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ L as comparator stage 2
-XH4 s4 run_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ comparator slow header
+XH4 s4 run_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ weak header, sets the period
 XN4 s4 s3 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ L as comparator stage 2
-XH5 s5 run_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ comparator slow header
+XH5 s5 run_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ weak header, sets the period
 XN5 s5 s4 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ L as comparator stage 2
 * W 1 um: wider inputs cut the slow_hot 0.88 V to typ period ratio only from 2.9
 * to 2.8 and leak more when off.
