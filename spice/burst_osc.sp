@@ -13,8 +13,8 @@ XPrun run run_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u p
 XNrun run run_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ inverter
 
 * ring stages, pseudo-NMOS as in the comparator
-* Headers are the comparator's stage 2 and 3 slow header, about 0.9 uA at typ, so
-* the period follows its slow-mode speed over process, temperature and rail.
+* Headers of 0.2 by 8 um with the gate at VSS, about 0.9 uA at typ. The period follows
+* their current over process, temperature and rail, not the comparator's bias.
 * Stage 1 keeps its header while osc is high. Gated by osc_en alone, it stalled
 * stage 1 just above the buffer threshold when osc_en fell right after a rising edge.
 XH1 s1 run_n vdd vdd sg13_lv_pmos w=0.2u l=8u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ weak header, sets the period
