@@ -4,6 +4,8 @@ Supply current, slow mode, code 3, logic in d_cosim
 
 * Averaged over one whole 32.768 kHz period in slow mode
 vsup sup 0 pwl(0 0 1u {vdd})
+* At 1.2 V and 27 C the power-on reset has released by 6.2 us at every process corner.
+.param t_fast = 6.2u
 .include $ROOT/benches/slow_clock.inc
 vthr2 thr2_src 0 dc 0
 vthr1 thr1_src 0 dc 1.4

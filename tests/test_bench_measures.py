@@ -12,18 +12,30 @@ def control_block(bench):
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
+def event_times(bench):
+    """The bench's named event times, with those of the slow clock where it is included."""
+    text = (ROOT / "benches" / bench).read_text()
+    if "slow_clock.inc" in text:
+        text += (ROOT / "benches" / "slow_clock.inc").read_text()
+    return [line for line in text.splitlines() if line.startswith((".param t_", ".csparam t_"))]
+
+
 def run(tmp_path, bench, stand_in):
+    given = "\n".join(stand_in)
+    times = [line for line in event_times(bench) if line not in given]
     deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join([f"{bench} with stand-in waveforms", *stand_in,
+    deck.write_text("\n".join([f"{bench} with stand-in waveforms", *times, *stand_in,
                                control_block(bench), ".end"]))
     figures, log = run_deck(deck, timeout=120)
     return {name: values[-1] for name, values in figures.items()}, log
 
 
 def flag_pulses(*starts_us):
+    """Flag pulses of 40 ns, each starting the given time after the start of the ripple window."""
     points = "0 1 3u 1 3.001u 0"
     for start in starts_us:
-        points += f" {start}u 0 {start + 0.001}u 1 {start + 0.04}u 1 {start + 0.041}u 0"
+        points += "".join(f" {{t_window + {start + offset}u}} {level}" for offset, level in
+                          [(0, 0), (0.001, 1), (0.04, 1), (0.041, 0)])
     return f"vflag flag 0 pwl({points})"
 
 
@@ -31,12 +43,12 @@ RIPPLE_RAIL = ["vdd vdd 0 1.0", "bhalf half 0 v = v(vdd) / 2", "vrst rst_n 0 pwl
 
 
 def test_ripple_counts_each_flag_assertion(tmp_path):
-    figures, _ = run(tmp_path, "ripple.sp", RIPPLE_RAIL + [flag_pulses(8, 9.5, 11)])
+    figures, _ = run(tmp_path, "ripple.sp", RIPPLE_RAIL + [flag_pulses(0.3, 1.8, 3.3)])
     assert figures["false_flags"] == 3
 
 
 def test_ripple_counts_nothing_before_the_window(tmp_path):
-    figures, _ = run(tmp_path, "ripple.sp", RIPPLE_RAIL + [flag_pulses(4)])
+    figures, _ = run(tmp_path, "ripple.sp", RIPPLE_RAIL + [flag_pulses(-3.7)])
     assert figures["false_flags"] == 0
 
 
@@ -55,22 +67,24 @@ def test_ripple_missing_flag_fails(tmp_path):
 DROOP_RAIL = ["vrst rst_n 0 pwl(0 0 3u 0 3.001u 1.08)"]
 
 
-@pytest.mark.parametrize("rise_us, latency_ns", [(6.95, 112), (7.038, 200)])
-def test_droop_latency_from_the_droop(tmp_path, rise_us, latency_ns):
-    flag = f"vflag flag 0 pwl(0 1 3u 1 3.001u 0 {rise_us}u 0 {rise_us + 0.001}u 0.85)"
+@pytest.mark.parametrize("latency_ns", [112, 200])
+def test_droop_latency_from_the_droop(tmp_path, latency_ns):
+    flag = (f"vflag flag 0 pwl(0 1 3u 1 3.001u 0 {{t_droop + {latency_ns}n}} 0 "
+            f"{{t_droop + {latency_ns + 1}n}} 0.85)")
     figures, _ = run(tmp_path, "droop_fast.sp", DROOP_RAIL + [flag])
     assert figures["latency_ns"] == pytest.approx(latency_ns + 0.5, abs=0.6)
 
 
 def test_droop_flag_high_before_fails_the_row(tmp_path):
-    flag = "vflag flag 0 pwl(0 1 6.9u 1 6.901u 0 7.0u 0 7.001u 0.85)"
+    flag = ("vflag flag 0 pwl(0 1 {t_droop + 62n} 1 {t_droop + 63n} 0 {t_droop + 162n} 0 "
+            "{t_droop + 163n} 0.85)")
     figures, _ = run(tmp_path, "droop_fast.sp", DROOP_RAIL + [flag])
     assert figures["latency_ns"] > 1000
 
 
 def test_droop_reset_after_the_droop_fails(tmp_path):
-    reset = "vrst rst_n 0 pwl(0 0 3u 0 3.001u 1.08 6.9u 1.08 6.901u 0)"
-    flag = "vflag flag 0 pwl(0 1 3u 1 3.001u 0 6.95u 0 6.951u 0.85)"
+    reset = "vrst rst_n 0 pwl(0 0 3u 0 3.001u 1.08 {t_droop + 62n} 1.08 {t_droop + 63n} 0)"
+    flag = "vflag flag 0 pwl(0 1 3u 1 3.001u 0 {t_droop + 112n} 0 {t_droop + 113n} 0.85)"
     figures, log = run(tmp_path, "droop_fast.sp", [reset, flag])
     assert figures["latency_ns"] > 1000
     assert "rst_n asserted after the droop" in log
@@ -157,19 +171,21 @@ SLOW_RESET = "vrst rst_n 0 pwl(0 0 7u 0 7.001u 1.08)"
 
 
 def test_droop_slow_takes_the_last_flag_edge(tmp_path):
-    flag = "vflag flag 0 pwl(0 0 40.6u 0 40.601u 0.85 40.65u 0.85 40.651u 0 128.1u 0 128.101u 0.85)"
+    flag = ("vflag flag 0 pwl(0 0 {t_droop + 0.08u} 0 {t_droop + 0.081u} 0.85 {t_droop + 0.13u} 0.85 "
+            "{t_droop + 0.131u} 0 {t_droop + 87.58u} 0 {t_droop + 87.581u} 0.85)")
     figures, _ = run(tmp_path, "droop_slow.sp", [SLOW_RESET, flag])
-    assert figures["latency_us"] == pytest.approx(128.1 - 40.5176, abs=0.05)
+    assert figures["latency_us"] == pytest.approx(87.58, abs=0.05)
 
 
 def test_droop_slow_reset_after_the_droop_fails(tmp_path):
-    flag = "vflag flag 0 pwl(0 0 41u 0 41.001u 0.85)"
-    reset = "vrst rst_n 0 pwl(0 0 7u 0 7.001u 1.08 41u 1.08 41.001u 0)"
+    flag = "vflag flag 0 pwl(0 0 {t_droop + 0.5u} 0 {t_droop + 0.501u} 0.85)"
+    reset = "vrst rst_n 0 pwl(0 0 7u 0 7.001u 1.08 {t_droop + 0.5u} 1.08 {t_droop + 0.501u} 0)"
     figures, _ = run(tmp_path, "droop_slow.sp", [reset, flag])
     assert figures["latency_us"] > 1000
 
 
 def test_droop_slow_flag_not_held_fails(tmp_path):
-    flag = "vflag flag 0 pwl(0 0 60u 0 60.001u 0.85 61u 0.85 61.001u 0)"
+    flag = ("vflag flag 0 pwl(0 0 {t_droop + 19.5u} 0 {t_droop + 19.501u} 0.85 {t_droop + 20.5u} 0.85 "
+            "{t_droop + 20.501u} 0)")
     figures, _ = run(tmp_path, "droop_slow.sp", [SLOW_RESET, flag])
     assert figures["latency_us"] > 1000

@@ -1,0 +1,47 @@
+# Start times of the whole-monitor benches
+
+Each whole-monitor bench ramps the rail in 1 us, waits for the power-on reset, and starts its clock. The logic releases `rst_n` on the tenth rising clock edge after both `por_n` and the clock are up (two synchroniser edges, fast mode, four warm-up cycles, one edge to mark the decision valid and two agreeing decisions), which is 0.36 us at 25 MHz. Each bench judges only after that. The benches now take every time from a few named parameters at the top of the deck, which the control block reads through `.csparam`.
+
+## The fault
+
+With the capped POR lift (note on the POR lift capped by a copy of the sensor) the reset releases much later at slow_cold than at the other corners. `droop_fast`, `droop_slow` and `ripple` judged at slow_cold before `rst_n` was released. The figures below are the `por_n` rise through 0.45 V in the decks of the clean-clone CI run of 47d226b, rerun by hand with plain ngspice up to 10 or 14 us, with the droop, the ripple or the clock taken out where the column says so (schematic, logic in d_cosim, folders under `build/hand/`).
+
+| Rail of the bench | typ | slow_hot | slow_cold | fast_cold | Folders |
+|---|---|---|---|---|---|
+| corner rail (`droop_fast`, `droop_slow`), no droop | 2.85 us | 3.81 us | 7.22 us | 2.08 us | `ds_*` |
+| 0.97 V (`ripple`), no ripple or clock | 4.03 us | 4.42 us | 9.95 us | 2.92 us | `rp_*`, `rp_sc_q` |
+| 1.2 V at 27 C (`current_fast`), tt, ss and ff | 2.85 us | 4.92 us | 4.92 us | 1.78 us | `ds_typ`, `cf_ss`, `cf_ff` |
+
+At slow_cold on 0.97 V the ripple from 7.1 us moved the release to 9.90 us (`rp_slow_cold`). Wherever `por_n` rose before the clock's start at 6.2 us, `rst_n` rose at 6.561 us.
+
+So `droop_fast` (clock at 6.2 us, droop at 6.838 us), `droop_slow` (17 fast cycles from 6.2 us) and `ripple` (clock at 7.2 us, window from 7.7 us) all began to judge before the release at slow_cold. `current_fast` runs at 1.2 V and 27 C, where the ss release at 4.92 us leaves 1.28 us before its clock at 6.2 us, so its times stay.
+
+## New times
+
+The times leave at least 1 us between the latest release at slow_cold and the first judgement, so that the POR may still move by about 1 us. Every span that a bench measures keeps its length and its place relative to the clock.
+
+| Bench | Before | Now |
+|---|---|---|
+| `droop_fast` | clock 6.2 us, droop 6.838 us (2 ns before the 16th strobe), end 7.1 us | clock 6.2 us, droop 8.718 us (2 ns before the 63rd strobe), end 8.98 us |
+| `droop_slow` | fast clock 6.2 us, slow clock 7.0 us, droop 40.5176 us, end 130.5 us | fast clock 8.4 us, slow clock 9.2 us, droop 42.7176 us, end 132.7 us |
+| `ripple` | ripple 7.1 us, clock 7.2 us, window 7.7 to 15.82 us | ripple 10.9 us, clock 11 us, window 11.5 to 19.62 us |
+
+The slow clock include now takes the fast clock's start as `t_fast` from the deck. `current_slow` sets it to its old 6.2 us.
+
+In `droop_fast` the clock still starts at 6.2 us, before the release at slow_cold, and the droop comes later. With the clock at 8.4 us, after every release, ngspice stopped on the gate netlist at slow_cold at 7.21925 us, 4 ns after `por_n` rose with no clock running ("timestep too small", trouble with node `vdd`, `build/sim/n1_droop_fast_sc`). That stop was not traced.
+
+## The droop_slow stop at slow_hot
+
+In the CI run `droop_slow` stopped at slow_hot at 71.0126 us ("timestep too small, cause unrecorded"). The deck of that run, rerun by hand with every node saved (`build/hand/dsh_stop`, schematic), stopped at the same time to the picosecond. The droop at 40.5 us had left the rail at 0.85 V. The slow clock edge at 68.035 us started a burst, whose strobe at 70.329 us latched a trip, and the sixth oscillator edge at 70.861 us ended it, with `osc_en` falling 1 ns later. The ring then finishes its last high pulse, since its headers stay on while `osc` is high. At 0.85 V and 125 C its stages swing slowly and not to the rails (stage 1 peaked at 0.69 V at 70.98 us), and at the stop stage 1 was falling through 0.56 V at 7 mV/ns towards the output buffer's threshold, with `osc` still high. Every node lay within the rails, except the logic bridges' outputs at the corner's 1.08 V, which they hold throughout. The last accepted steps were 11 to 13 ns long and shrinking smoothly, and no node was named as the cause.
+
+The same deck with only the longest step changed from the 20 ns print step to 10 ns ran to its end at slow_hot, with a latency of 88.5541 us (`build/hand/dsh_tmax10`), the figure of typ and fast_cold in the CI run. The stop therefore depends on the sequence of steps and not on the circuit's state, and the bench now runs with a 10 ns longest step.
+
+## Figures after the change
+
+`signoff sim` on this version (schematic). CPU time is user and system time of the `signoff sim` command, one run at a time beside other work on the machine.
+
+| Bench | Corner | Figure | CPU | Folder |
+|---|---|---|---|---|
+| `droop_slow` | slow_hot | 88.5541 us | 257 s | `build/sim/n1_droop_slow_sh` |
+| `droop_slow` | slow_cold | 88.5541 us | 273 s | `build/sim/n1_droop_slow_sc` |
+| `droop_slow` | typ | 88.5541 us | 235 s | `build/sim/n1_droop_slow_typ` |
