@@ -28,20 +28,28 @@ The times leave at least 1 us between the latest release at slow_cold and the fi
 
 The slow clock include now takes the fast clock's start as `t_fast` from the deck. `current_slow` sets it to its old 6.2 us.
 
-In `droop_fast` the clock still starts at 6.2 us, before the release at slow_cold, and the droop comes later. With the clock at 8.4 us, after every release, ngspice stopped on the gate netlist at slow_cold at 7.21925 us, 4 ns after `por_n` rose with no clock running ("timestep too small", trouble with node `vdd`, `build/sim/n1_droop_fast_sc`). That stop was not traced.
+In `droop_fast` the clock still starts at 6.2 us, before the release at slow_cold, and the droop comes later. With the clock at 8.4 us, after every release, ngspice stopped on the gate netlist at slow_cold at 7.21925 us, about 4 ns after `por_n` rose with no clock running ("timestep too small", trouble with node `vdd`, `build/sim/n1_droop_fast_sc`, 1157 s of CPU). That stop was not traced. With the clock at 6.2 us the same deck ran to its end at slow_cold, with `por_n` rising at 7.219 us, `rst_n` at 7.601 us and the droop 1.12 us later (`build/hand/dfA_sc`, the deck of that `signoff sim` run with the new times and two more measures, plain ngspice).
 
 ## The droop_slow stop at slow_hot
 
 In the CI run `droop_slow` stopped at slow_hot at 71.0126 us ("timestep too small, cause unrecorded"). The deck of that run, rerun by hand with every node saved (`build/hand/dsh_stop`, schematic), stopped at the same time to the picosecond. The droop at 40.5 us had left the rail at 0.85 V. The slow clock edge at 68.035 us started a burst, whose strobe at 70.329 us latched a trip, and the sixth oscillator edge at 70.861 us ended it, with `osc_en` falling 1 ns later. The ring then finishes its last high pulse, since its headers stay on while `osc` is high. At 0.85 V and 125 C its stages swing slowly and not to the rails (stage 1 peaked at 0.69 V at 70.98 us), and at the stop stage 1 was falling through 0.56 V at 7 mV/ns towards the output buffer's threshold, with `osc` still high. Every node lay within the rails, except the logic bridges' outputs at the corner's 1.08 V, which they hold throughout. The last accepted steps were 11 to 13 ns long and shrinking smoothly, and no node was named as the cause.
 
-The same deck with only the longest step changed from the 20 ns print step to 10 ns ran to its end at slow_hot, with a latency of 88.5541 us (`build/hand/dsh_tmax10`), the figure of typ and fast_cold in the CI run. The stop therefore depends on the sequence of steps and not on the circuit's state, and the bench now runs with a 10 ns longest step.
+The same deck with only the longest step changed from the 20 ns print step to 10 ns ran to its end at slow_hot, with a latency of 88.5541 us (`build/hand/dsh_tmax10`), the figure of typ and fast_cold in the CI run. It took 266 s of CPU, where the stopped run took 141 s up to 71 us (`build/hand/dsh_stop`). The stop therefore depends on the sequence of steps and not on the circuit's state, and the bench now runs with a 10 ns longest step.
 
 ## Figures after the change
 
-`signoff sim` on this version (schematic). CPU time is user and system time of the `signoff sim` command, one run at a time beside other work on the machine.
+Runs of this version (schematic). CPU time is the user and system time of the command under `/usr/bin/time -v`, with up to eight ngspice runs of other work sharing the 8 cores. The figures before are from the CI run of 47d226b, whose CPU was not recorded for each run, and from `build/sim/c0_droop_fast_sc` (`signoff sim` of the old deck on this machine).
 
-| Bench | Corner | Figure | CPU | Folder |
-|---|---|---|---|---|
-| `droop_slow` | slow_hot | 88.5541 us | 257 s | `build/sim/n1_droop_slow_sh` |
-| `droop_slow` | slow_cold | 88.5541 us | 273 s | `build/sim/n1_droop_slow_sc` |
-| `droop_slow` | typ | 88.5541 us | 235 s | `build/sim/n1_droop_slow_typ` |
+| Bench | Corner | Before | After | CPU before | CPU after | Run after |
+|---|---|---|---|---|---|---|
+| `droop_fast` | slow_cold | `rst_n` low at the droop | 123.92 ns | 1162 s | 2666 s | `build/hand/dfA_sc`, plain ngspice |
+| `droop_slow` | slow_hot | stop at 71.0 us | 88.5541 us | | 257 s | `build/sim/n1_droop_slow_sh` |
+| `droop_slow` | slow_cold | `rst_n` low at the droop | 88.5541 us | | 273 s | `build/sim/n1_droop_slow_sc` |
+| `droop_slow` | typ | 88.5541 us | 88.5541 us | | 235 s | `build/sim/n1_droop_slow_typ` |
+| `ripple` | slow_cold | 2 | 0 | | 1659 s | `build/sim/n1_ripple_sc` |
+
+At typ the latency of `droop_slow` on the 10 ns step equals the CI run's on the 20 ns step. The latency is counted in slow clock edges, so this shows that the decisions did not change, not that no analog level moved.
+
+The run time of `droop_fast` grew, since the clock now runs 2.78 us in place of 0.9 us on the gate-level logic, and at slow_cold the reset releases while it runs. The ripple run at slow_cold cost more than the CI's, because the monitor now converts through the whole window, where before the logic stayed in reset until 10.3 us. `ripple` spends about 12 s of its run on the quiet 11 us before the ripple (`build/hand/rp_sc_q` ran the deck to 14 us without ripple or clock in 12.5 s), so a longer step there would save little, and it was not changed.
+
+`current_fast` and `current_slow` run the same ss deck twice, because their rows set 1.2 V and 27 C at every corner, so slow_hot and slow_cold give the same deck (the two CI decks of each are identical). The rows are part of the locked limits, where a list of corners would remove the second run.

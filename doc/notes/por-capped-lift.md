@@ -60,5 +60,5 @@ The bleeder's gate (0.15 by 394 um) couples the rail into `sense`. With a single
 
 ## Effect on the whole-monitor benches
 
-In the clean-clone CI run of 47d226b, which has this POR, three whole-monitor benches missed at slow_cold because `rst_n` was not yet released when they began to judge: `droop_fast` at the droop (6.83 us), `droop_slow` at its droop and `ripple` at the start of its window (7.7 us, 2 false flags). Each starts its clock at a fixed time on the assumption that the POR has released by then. The POR's delay at slow_cold on the 10 us ramp is now 6.74 us, against 5.91 us before (`por_block` in the same run). The benches' start times or the POR's delay must move, and neither was changed after that run. The same run also stopped ngspice on the 1 ms ramp of `reset_slow` at slow_hot and slow_cold (0.867 and 0.927 ms), which had not stopped before. Whether the POR's change or the keepers of the note on floating stack nodes caused it was not traced.
+In the clean-clone CI run of 47d226b, which has this POR, three whole-monitor benches missed at slow_cold because `rst_n` was not yet released when they began to judge: `droop_fast` at the droop (6.83 us), `droop_slow` at its droop and `ripple` at the start of its window (7.7 us, 2 false flags). Each starts its clock at a fixed time on the assumption that the POR has released by then. The POR's delay at slow_cold on the 10 us ramp is now 6.74 us, against 5.91 us before (`por_block` in the same run). The benches' start times or the POR's delay must move, and neither was changed after that run. The benches' start times have since moved past the latest release (note on the start times of the whole-monitor benches). The same run also stopped ngspice on the 1 ms ramp of `reset_slow` at slow_hot and slow_cold (0.867 and 0.927 ms), which had not stopped before. Whether the POR's change or the keepers of the note on floating stack nodes caused it was not traced.
 
