@@ -47,8 +47,9 @@ Runs of this version (schematic). CPU time is the user and system time of the co
 | `droop_slow` | slow_cold | `rst_n` low at the droop | 88.5541 us | | 273 s | `build/sim/n1_droop_slow_sc` |
 | `droop_slow` | typ | 88.5541 us | 88.5541 us | | 235 s | `build/sim/n1_droop_slow_typ` |
 | `ripple` | slow_cold | 2 | 0 | | 1659 s | `build/sim/n1_ripple_sc` |
+| `ripple` | typ | 0 | 0 | | 1473 s | `build/sim/n1_ripple_typ` |
 
-At typ the latency of `droop_slow` on the 10 ns step equals the CI run's on the 20 ns step. The latency is counted in slow clock edges, so this shows that the decisions did not change, not that no analog level moved.
+The CI run's deck of `droop_slow` at typ, with the old times and only the longest step changed to 10 ns, gave the CI run's 88.5541 us again (`build/hand/dtyp_tmax10`, plain ngspice, 287 s of CPU). The latency is counted in slow clock edges, so this shows that the decisions did not change, not that no analog level moved.
 
 The run time of `droop_fast` grew, since the clock now runs 2.78 us in place of 0.9 us on the gate-level logic, and at slow_cold the reset releases while it runs. The ripple run at slow_cold cost more than the CI's, because the monitor now converts through the whole window, where before the logic stayed in reset until 10.3 us. `ripple` spends about 12 s of its run on the quiet 11 us before the ripple (`build/hand/rp_sc_q` ran the deck to 14 us without ripple or clock in 12.5 s), so a longer step there would save little, and it was not changed.
 
