@@ -43,6 +43,7 @@ Runs of this version (schematic). CPU time is the user and system time of the co
 | Bench | Corner | Before | After | CPU before | CPU after | Run after |
 |---|---|---|---|---|---|---|
 | `droop_fast` | slow_cold | `rst_n` low at the droop | 123.92 ns | 1162 s | 2666 s | `build/hand/dfA_sc`, plain ngspice |
+| `droop_fast` | typ | 123.164 ns | 123.146 ns | | 1353 s | `build/sim/n1_droop_fast_typ` |
 | `droop_slow` | slow_hot | stop at 71.0 us | 88.5541 us | | 257 s | `build/sim/n1_droop_slow_sh` |
 | `droop_slow` | slow_cold | `rst_n` low at the droop | 88.5541 us | | 273 s | `build/sim/n1_droop_slow_sc` |
 | `droop_slow` | typ | 88.5541 us | 88.5541 us | | 235 s | `build/sim/n1_droop_slow_typ` |
