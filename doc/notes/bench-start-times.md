@@ -18,7 +18,7 @@ So `droop_fast` (clock at 6.2 us, droop at 6.838 us), `droop_slow` (17 fast cycl
 
 ## New times
 
-The times leave at least 1 us between the latest release at slow_cold and the first judgement, so that the POR may still move by about 1 us. Every span that a bench measures keeps its length and its place relative to the clock.
+The times leave at least 1 us between the latest release at slow_cold and the first judgement, so that the POR may still move by about 1 us. Every span that a bench measures keeps its length, and the droops keep their place relative to a strobe or a slow clock edge.
 
 | Bench | Before | Now |
 |---|---|---|
