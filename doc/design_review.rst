@@ -409,9 +409,11 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
        whole-monitor benches that start their clock at a fixed time judged the monitor at
        slow_cold before ``rst_n`` had released.
      - serious
-     - Not yet mended. The benches' start times or the POR's delay must move.
-     - ``droop_fast``, ``droop_slow`` and ``ripple_flags`` at slow_cold, note on the POR lift
-       capped by a copy of the sensor
+     - The benches take their times from named parameters, with at least 1 us between the
+       latest release at slow_cold and the first judgement. The function bench's fast spans
+       start 10 us after each return of the rail, since there the POR released at 9 us.
+     - ``droop_fast``, ``droop_slow``, ``ripple_flags`` and ``function_all`` at slow_cold, note
+       on start times of the whole-monitor benches
    * - T34
      - A threshold probe at slow_cold stopped ngspice on the stage 2 release, and its retry on
        half the step stopped at the same instant, so ``thr_slow`` gave no figure for one sample.
@@ -425,3 +427,12 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - moderate
      - Damped trapezoidal integration (``xmu`` 0.4) in that bench.
      - ``reset_slow`` at every corner, note on stops at the end of a slow-mode burst
+   * - T36
+     - On a fast rail edge the series nodes of the POR's long PMOS chains (the sensor and its
+       segmented copy) swing to -4 V in simulation, as the model draws the channel's charge
+       through them. ngspice stopped on the POR alone at slow_cold 6 ns after the rail came
+       back from a 0.5 V dip, and the function bench at slow_cold at the same point of its rail.
+     - serious
+     - Not yet mended. Fewer series nodes, or a capacitance to the rail on each, are the first
+       candidates, to be checked again with the ripple case.
+     - ``function_all`` at slow_cold, note on long PMOS chains that swing below VSS
