@@ -55,3 +55,7 @@ The CI run's deck of `droop_slow` at typ, with the old times and only the longes
 The run time of `droop_fast` grew, since the clock now runs 2.78 us in place of 0.9 us on the gate-level logic, and at slow_cold the reset releases while it runs. The ripple run at slow_cold cost more than the CI's, because the monitor now converts through the whole window, where before the logic stayed in reset until 10.3 us. `ripple` spends about 12 s of its run on the quiet 11 us before the ripple (`build/hand/rp_sc_q` ran the deck to 14 us without ripple or clock in 12.5 s), so a longer step there would save little, and it was not changed.
 
 `current_fast` and `current_slow` run the same ss deck twice, because their rows set 1.2 V and 27 C at every corner, so slow_hot and slow_cold give the same deck (the two CI decks of each are identical). The rows are part of the locked limits, where a list of corners would remove the second run.
+
+## Function bench
+
+The CI run of 47d226b also gave the function bench 10 failures at slow_cold, which the pending list of that time did not name. There the POR released 8.97 us into the run, past the bench's first fast span at 6.1 us and its 7 us wait after each dip. The fast spans now start at 10.1 us and 10 us after each return of the rail. With these times the bench at slow_cold passed every check up to 115.67 us, where ngspice stopped 11 ns after the rail came back from the 0.5 V dip (`build/sim/f6_slow_cold`, schematic). That stop is the one of the note on long PMOS chains that swing below VSS.
