@@ -96,3 +96,7 @@ The function bench at typ stopped ngspice 343 ns into the power-up ramp, with th
 ## What was not run
 
 ff_hot_085_wcs was not rerun, since the crossing configuration no longer holds it. The function, droop, ripple and reset benches, which run slow mode in the whole monitor, were not run, and neither was thr_slow at typ, slow_hot or fast_cold. The oscillator keeps its headers with their gates at VSS, so its period no longer tracks the comparator's slow speed, which is now two to five times faster than before at the locked corners (resolve_slow_ns above).
+
+## After the merge
+
+With the function bench's 20 ns step and later fast spans (note on stops at the end of a burst, note on start times of the whole-monitor benches), the bench on these sources ran to its end at typ with no failure (`signoff sim`, `build/sim/g1_typ` of a trial merge). The loop now starts at the beginning of every burst. In the clean-clone CI run of 21b4740, `reset_slow` at slow_cold stopped ngspice at 0.834 ms, and its deck rerun with every node saved (`build/sim/r7_sc`, schematic) stopped at the same instant, 12 ns after `hdr_slow_n` fell. At the stop `pbias` was falling from 0.89 to 0.24 V as the loop started, `pquiet` stood 15 mV above the 0.90 V rail, and the first stages were leaving their rest levels. No node was out of order beyond that, and the loop's start at a burst was not checked further. The comparator's own benches, run with the same start, met their rows.
