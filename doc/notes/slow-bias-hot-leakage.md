@@ -99,4 +99,4 @@ ff_hot_085_wcs was not rerun, since the crossing configuration no longer holds i
 
 ## After the merge
 
-With the function bench's 20 ns step and later fast spans (note on stops at the end of a burst, note on start times of the whole-monitor benches), the bench on these sources ran to its end at typ with no failure (`signoff sim`, `build/sim/g1_typ` of a trial merge). The loop now starts at the beginning of every burst. In the clean-clone CI run of 21b4740, `reset_slow` at slow_cold stopped ngspice at 0.834 ms, and its deck rerun with every node saved (`build/sim/r7_sc`, schematic) stopped at the same instant, 12 ns after `hdr_slow_n` fell. At the stop `pbias` was falling from 0.89 to 0.24 V as the loop started, `pquiet` stood 15 mV above the 0.90 V rail, and the first stages were leaving their rest levels. No node was out of order beyond that, and the loop's start at a burst was not checked further. The comparator's own benches, run with the same start, met their rows.
+With the function bench's 20 ns step and later fast spans (note on stops at the end of a burst, note on start times of the whole-monitor benches), the bench on these sources ran to its end at typ with no failure (`signoff sim`, `build/sim/g1_typ` of a trial merge). The loop now starts at the beginning of every burst. In the clean-clone CI run of 21b4740, `reset_slow` at slow_cold stopped ngspice at 0.834 ms, and its deck rerun with every node saved (`build/sim/r7_sc`, schematic) stopped at the same instant, 12 ns after `hdr_slow_n` fell. At the stop `pbias` was falling from 0.89 to 0.24 V as the loop started, `pquiet` stood 15 mV above the 0.90 V rail, and the first stages were leaving their rest levels. No node was out of order beyond that, and the loop's start at a burst was not checked further. The comparator bench met its rows at the four corners in the runs named above.
