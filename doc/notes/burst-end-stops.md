@@ -18,3 +18,7 @@ The plain-trapezoidal column is the CI run of 47d226b. The damped runs took 194 
 ## Function bench at fast_cold
 
 The same CI run stopped the function bench at fast_cold at 75.53 us (gear, 50 ns longest step), 30 ns into the fall of the rail from 1.32 V to the 0.4 V dip. Its deck rerun with every node saved (`build/sim/f0_function_fc`) stopped at the same instant. The monitor was between slow-mode bursts, every node followed the falling rail smoothly and no logic input or output changed, so the waveforms give no circuit cause. The same deck ran to its end with no failure on a 20 ns longest step (900 s of CPU, `build/sim/f1_function_fc_20n`) and with damped trapezoidal integration on the 50 ns step (673 s, `build/sim/f2_function_fc_xmu`). The damped rule then stopped at slow_cold 0.44 us into the power-up ramp (`build/sim/f4_slow_cold`), so the bench keeps gear and takes the 20 ns step. With it the deck ran to its end with no failure at slow_hot as well (785 s, `build/sim/f3_function_sh_20n`), against 643 s for the 50 ns run up to its stop at fast_cold.
+
+## In CI
+
+In the clean-clone CI run of 21b4740, which also has the comparator's slow-mode bias and the later start times, `reset_slow` held the reset at typ, slow_hot and fast_cold with the damped rule, and stopped at slow_cold at 0.834 ms, now at the start of a burst (note on slow-mode bias against hot leakage). The function bench ran to its end at typ, slow_hot and slow_cold, and stopped at fast_cold at 79.53 us, again 33 ns into the fall of the rail into the 0.4 V dip, on the 20 ns step. Neither step size nor integration method has removed these stops for good. Each change of the circuit or the bench moves the steps and with them the stops.
