@@ -18,57 +18,55 @@ Headsag is a sampled brown-out and supply monitor for the 1.2 V core rail of a p
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 47d226b with an empty HOME, on the schematic with estimated wire loads (no block is drawn yet). It gave SIGNOFF OPEN for the crossed corners and SIGNOFF FAIL for the main configuration, because the pending list had not been set from it yet: rows that had been met before missed at slow_cold after the POR's change, and some runs stopped ngspice. The list `signoff/pending` was then set from its report, and the commits after it change only documents, that list and one comment in the switches. Only SIGNOFF PASS is a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
+The figures below come from one run of `.ci/run` on a clean clone of commit 21b4740 with an empty HOME, on the schematic with estimated wire loads (no block is drawn yet). Both configurations gave SIGNOFF OPEN: every figure that missed stands in the pending list `signoff/pending`, which was then set from this run's report (three rows that it met were taken off and the reasons rewritten). The commits after it change only documents and that list. Only SIGNOFF PASS is a sign-off. Threshold rows give the mean minus and plus three sigma of eight mismatch samples over codes 0 to 7.
 
-| Row | Limit | Result (schematic, CI run of 47d226b) |
+| Row | Limit | Result (schematic, CI run of 21b4740) |
 |---|---|---|
-| Threshold error, fast mode | within 20 mV | -6.9 to +4.7 mV at typ, -7.5 to +6.6 mV at slow_hot, -14.4 to -0.3 mV at slow_cold, -5.1 to +5.6 mV at fast_cold |
-| Threshold error, slow mode | within 20 mV | open, slow_cold sample 6 gave no value (a probe stopped ngspice) |
-| Hysteresis, fast mode | 10 to 30 mV | 19.0 to 20.5 mV in every sample |
-| Hysteresis, slow mode | 10 to 30 mV | open, for the same probe |
-| Droop flagged, fast mode | at most 200 ns | 123.2 ns (typ), 123.4 ns (slow_hot), 122.9 ns (fast_cold); open at slow_cold, where `rst_n` was not yet released at the droop |
-| Droop flagged, slow mode | at most 150 us | 88.6 us at typ and fast_cold; open at slow_cold (as above) and slow_hot (ngspice stopped) |
-| Ripple, false flags | 0 | 0 at typ, slow_hot and fast_cold; 2 at slow_cold, where `rst_n` was not yet released at the window's start |
+| Threshold error, fast mode | within 20 mV | -6.3 to +4.5 mV at typ, -7.2 to +6.7 mV at slow_hot, -14.2 to +0.8 mV at slow_cold, -4.7 to +5.1 mV at fast_cold |
+| Threshold error, slow mode | within 20 mV | -5.3 to +6.5 mV over the four corners |
+| Hysteresis, fast mode | 10 to 30 mV | 18.5 to 20 mV in every sample |
+| Hysteresis, slow mode | 10 to 30 mV | 19 to 20.5 mV in every sample |
+| Droop flagged, fast mode | at most 200 ns | 123.2 ns (typ), 123.4 ns (slow_hot), 123.9 ns (slow_cold); open at fast_cold, where ngspice stopped at the POR's release |
+| Droop flagged, slow mode | at most 150 us | 88.55 us at typ, slow_hot and fast_cold; open at slow_cold, where ngspice stopped at the POR's release |
+| Ripple, false flags | 0 | 0 at every corner |
 | Reset held and confirmations, 10 us ramp | held, at least 2 | held, 2 at every corner |
-| Reset held and confirmations, 1 ms ramp | held, at least 2 | held, 2 (typ) and 3 (fast_cold); open at slow_hot and slow_cold (ngspice stopped) |
-| Supply current, fast mode, 1.2 V 27 C | at most 90 uA | 78.5 uA (tt), 72.3 uA (ss), 86.8 uA (ff) |
-| Supply current, slow mode, 1.2 V 27 C | at most 2 uA | 0.43 to 0.68 uA, without the logic's own current |
+| Reset held and confirmations, 1 ms ramp | held, at least 2 | held, 2 (typ) and 3 (slow_hot, fast_cold); open at slow_cold (ngspice stopped at 0.834 ms) |
+| Supply current, fast mode, 1.2 V 27 C | at most 90 uA | 78.4 uA (tt), 72.2 uA (ss), 86.6 uA (ff) |
+| Supply current, slow mode, 1.2 V 27 C | at most 2 uA | 0.92 to 1.05 uA, without the logic's own current |
 | Whole monitor, typical | 0 failures | 0 |
-| Whole monitor, every corner | 0 failures | 0 at typ, slow_hot and slow_cold; open at fast_cold (ngspice stopped at 75.5 us) |
-| Phase margin of each auto-zero loop | at least 45 deg | 93.0 to 134.6 deg |
-| First-stage self-bias error after enable | at most 1 mV | 0.0007 mV at most |
+| Whole monitor, every corner | 0 failures | 0 at typ, slow_hot and slow_cold; open at fast_cold (ngspice stopped at 79.5 us) |
+| Phase margin of each auto-zero loop | at least 45 deg | 93.1 to 134.6 deg |
+| First-stage self-bias error after enable | at most 1 mV | 0.0005 mV at most |
 | Logic bench and reset test | 0 failures, 0 unknowns | 0 and 0 (Icarus, RTL) |
 | Flow, setup and hold slack at the slow and fast corners, violations | at least 0 ns, 0 | 8.74 ns, 0.074 ns, 0 (routed layout of the logic) |
 | Model, drawn core | | not built yet |
 
-The project's own rows, at every corner in the same run: the code-0 fast-mode threshold with no mismatch lies within -5.2 to +2.0 mV, a compare phase of 40 ns moves it by -0.22 to +0.16 mV against a limit of 1 mV, and a conversion 10 mV above or below moves it by 0.66 mV at most. The comparator resolves 50 mV of rail overdrive in 9.9 ns at slow_cold and 0.88 V (budget 15 ns), alpha is at most 0.057 (budget 0.25), its auto-zero after a compare 50 mV from threshold settles to 0.91 mV at most (budget 1 mV), and an unresolved comparator latches as a trip in both modes. The plates settle in 9.1 ns at most, the break-before-make gap is at least 0.537 ns, the oscillator period at 0.88 V is at most 493 ns, and every POR row holds at the four corners (release level 0.643 to 0.771 V, hysteresis 61 to 74 mV, delay 4.4 to 6.7 us).
+The project's own rows, at every corner in the same run: the code-0 fast-mode threshold with no mismatch lies within -5.1 to +2.0 mV, a compare phase of 40 ns moves it by -0.22 to +0.22 mV against a limit of 1 mV, and a conversion 10 mV above or below moves it by 0.53 mV at most. The comparator resolves 50 mV of rail overdrive in 9.9 ns at slow_cold and 0.88 V (budget 15 ns), alpha is at most 0.057 (budget 0.25), its auto-zero after a compare 50 mV from threshold settles to 0.91 mV at most (budget 1 mV), and an unresolved comparator latches as a trip in both modes. The plates settle in 9.1 ns at most, the break-before-make gap is at least 0.537 ns, the oscillator period at 0.88 V is at most 493 ns, and every POR row holds at the four corners (release level 0.643 to 0.771 V, hysteresis 61 to 74 mV, delay 4.4 to 6.7 us).
 
-The crossed corners (`signoff/crossings.toml`, note on crossed corners) hold the POR bench at ff 125 C 0.85 V, sf, fs and tt 125 C, and the comparator bench at ff 125 C 0.85 V. The POR now meets its rows at sf and fs, and misses the 0.5 V dips at both hot corners. The comparator misses in slow mode at ff, 125 C and 0.85 V, where every compare reads as a trip. Both stand in the pending list.
-
-The comparator's decision now settles before the strobe at every corner: its bias start-up turns off, stage 1 alone hangs on the bias loop's node, and the VREF gates open with stage 1's release, so that the only step reaching the free chain is the plates' own (notes on the bias line kicked in compare and on the VREF gate kick). The open items are the stops of ngspice that remain and the POR's longer delay at slow_cold, which the whole-monitor benches do not yet allow for.
+In slow mode the comparator now runs on its constant-gm bias at a third of its fast current, in place of headers with their gates at VSS (note on slow-mode bias against hot leakage). With it the comparator meets its rows at ff, 125 C and 0.85 V in the crossed corners (`signoff/crossings.toml`, note on crossed corners), where every slow-mode compare read a trip before. The POR still misses its 0.5 V dips at tt and ff at 125 C and its hysteresis at ff at 125 C (note on POR dips and hysteresis when hot). The whole-monitor benches start their clocks and droops past the POR's release at slow_cold. What remains open at the four corners is four ngspice stops: two at the POR's release, one at the start of a slow-mode burst and one on the rail's fall into a dip (notes on stops at the POR's release with no clock running, on stops at the end of a burst, and on long PMOS chains that swing below VSS).
 
 ## Run time
 
 | Bench | Runs | Share of the run time |
 |---|---|---|
-| thr_fast | 32 | 113 min |
-| ripple | 4 | 77 min |
-| droop_fast | 4 | 49 min |
-| current_fast | 4 | 47 min |
-| thr_slow | 32 | 42 min |
-| function | 4 | 40 min |
-| por_block, crossed corners | 4 | 23 min |
-| por_block | 4 | 23 min |
-| settle | 4 | 20 min |
-| reset_fast | 4 | 17 min |
-| reset_slow | 4 | 11 min |
-| droop_slow | 4 | 11 min |
-| current_slow | 4 | 9 min |
-| comparator_block, at the four corners and one crossed corner | 5 | 8 min |
-| other block benches, stability, start-up, fault | 17 | 4 min |
+| thr_fast | 32 | 118 min |
+| ripple | 4 | 92 min |
+| droop_fast | 4 | 88 min |
+| function | 4 | 46 min |
+| current_fast | 4 | 46 min |
+| thr_slow | 32 | 43 min |
+| reset_fast | 4 | 21 min |
+| por_block, crossed corners | 4 | 16 min |
+| settle | 4 | 16 min |
+| por_block | 4 | 16 min |
+| reset_slow | 4 | 13 min |
+| droop_slow | 4 | 12 min |
+| current_slow | 4 | 10 min |
+| comparator_block, at the four corners and one crossed corner | 5 | 7 min |
+| other block benches, stability, start-up, fault | 17 | 3 min |
 | logic bench and flow | 2 | about 2 min |
 
-The shares are the wall times of each run folder of the CI run of 47d226b, added up, with eight runs at a time on 8 cores. Runs that stopped ngspice count only up to their stop. That `.ci/run` took 67.9 minutes and 493.6 CPU-minutes (user and system time of the run and its children), above the 480 CPU-minute ceiling and the 240 aimed at. The 0.5 ns longest step of the gate-level droop and current benches and the POR bench's 1 us step on its slow ramps added most of the rise from 382 CPU-minutes, and the row stays in the pending list.
+The shares are the wall times of each run folder of the CI run of 21b4740, added up, with eight runs at a time on 8 cores. Runs that stopped ngspice count only up to their stop. That `.ci/run` took 72.4 minutes and 543.9 CPU-minutes (user and system time of the run and its children), above the 480 CPU-minute ceiling and the 240 aimed at, and the row stays in the pending list. The later clock starts of `droop_fast` and `ripple`, past the POR's release at slow_cold, added most of the rise from 493.6 CPU-minutes, and the POR bench's longer step on its slow ramps took a sixth off that bench.
 
 ## Use
 
