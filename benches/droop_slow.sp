@@ -29,7 +29,7 @@ xdut vdd 0 vref clk fast thr2 thr1 thr0 flag rst_n headsag
 set num_threads=1
 * 10 ns longest step. On the 20 ns print step ngspice stopped at slow_hot 150 ns after the end
 * of the burst that follows the droop, with every node inside the rails, and ran through with
-* 10 ns (note on the whole-monitor start times).
+* 10 ns (note on start times of the whole-monitor benches).
 tran 20n $&t_end 0 10n
 let t_last = time[length(time) - 1]
 * a measure that finds no event leaves a value that fails
