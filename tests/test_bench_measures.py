@@ -118,14 +118,14 @@ def test_current_without_reset_line_fails_the_row(tmp_path):
 
 def function_stand_in(flag, reset):
     rail = (ROOT / "benches/function.sp").read_text()
-    times = [line for line in rail.splitlines() if line.startswith(".csparam t_")]
     rail = rail[rail.index("* event times"):rail.index("* clock")].replace("bsup sup 0", "bsup vdd 0")
-    return [".param vdd=1.2", ".csparam corner_vdd = 1.2", rail, *times, *flag,
+    return [".param vdd=1.2", ".csparam corner_vdd = 1.2", rail, *flag,
             "vrst rst_n 0 pwl(" + reset + ")",
             "bhalf half 0 v = v(vdd) / 2",
             ".subckt monitor",
-            "vhdr hdr_slow_n 0 pwl(0 1.2 15.5u 1.2 15.501u 0 16u 0 16.001u 1.2)",
-            "vpor por_n 0 pwl(0 0 8u 0 8.001u 1.2)",
+            "vhdr hdr_slow_n 0 pwl(0 1.2 {t_slow1 + 1.555u} 1.2 {t_slow1 + 1.556u} 0 "
+            "{t_slow1 + 2.055u} 0 {t_slow1 + 2.056u} 1.2)",
+            "vpor por_n 0 pwl(0 0 {t_fast1 - 2.105u} 0 {t_fast1 - 2.104u} 1.2)",
             ".ends", "xdut monitor"]
 
 
@@ -134,8 +134,10 @@ def function_stand_in(flag, reset):
 GOOD_FLAG = ["braw raw 0 v = v(vdd) < (v(flag) > 0.5 ? 0.98 : 0.96) ? 1 : 0",
              "rfilter raw filtered 40k", "cfilter filtered 0 1p",
              "bflag flag 0 v = v(filtered) > 0.5 ? 1 : 0"]
-GOOD_RESET = ("0 0 9.5u 0 9.501u 1.2 79.6u 1.2 79.601u 0 106u 0 106.001u 1.2 "
-              "110.6u 1.2 110.601u 0 121u 0 121.001u 1.2")
+RELEASE = "0 0 {t_fast1 - 0.605u} 0 {t_fast1 - 0.604u} 1.2"
+GOOD_RESET = (RELEASE + " {t_dip1 + 0.1u} 1.2 {t_dip1 + 0.101u} 0 {t_fast3 - 3.6u} 0"
+              " {t_fast3 - 3.599u} 1.2 {t_dip2 + 0.04u} 1.2 {t_dip2 + 0.041u} 0 {t_fast4 - 4.66u} 0"
+              " {t_fast4 - 4.659u} 1.2")
 
 
 def test_function_counts_no_failure_on_a_correct_run(tmp_path):
@@ -156,7 +158,7 @@ def test_function_counts_a_flag_stuck_high(tmp_path):
 
 
 def test_function_counts_a_reset_that_never_asserts_again(tmp_path):
-    reset = "0 0 9.5u 0 9.501u 1.2"
+    reset = RELEASE
     figures, _ = run(tmp_path, "function.sp", function_stand_in(GOOD_FLAG, reset))
     assert figures["failures"] == 2
 
