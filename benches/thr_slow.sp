@@ -1,17 +1,14 @@
 Threshold error and hysteresis, slow mode
 
-* One burst a probe, timed as the logic times it with a 200 ns oscillator period: auto-zero to
-* 660 ns, compare for one period, strobe at 860 ns, compare held half a period past the strobe.
-* The probe ends at 866 ns, before that auto-zero. The probe starts from the operating point, so
-* one burst is the whole history that a slow-mode decision has. The slow header is on from the
-* start: a header that turned on at 10 ns, as in a burst, gave the same thresholds at the four
-* corners, since 650 ns of auto-zero settles from either start (note on the cost of a threshold
-* probe).
-vaz az_src 0 pulse(1.4 0 660n 100p 100p 299.9n 1300n)
-vst strobe_src 0 pulse(0 1.4 860n 100p 100p 20n 900n)
+* One burst a probe, timed by the burst oscillator at this corner. The probe starts from the
+* operating point, so one burst is the whole history that a slow-mode decision has. The slow
+* header is on from the start: a header that turned on at 10 ns, as in a burst, gave the same
+* thresholds at the four corners, since 650 ns of auto-zero settles from either start (note on
+* the cost of a threshold probe).
+vaz az_src 0 pulse(1.4 0 660n 100p 100p 299.9n 3000n)
+vst strobe_src 0 pulse(0 1.4 860n 100p 100p 20n 3000n)
 vhf hdr_fast_src 0 dc 1.4
 vhs hdr_slow_src 0 dc 0
-.csparam t_probe = 866n
 .csparam t_step = 10n
 .csparam t_max = 10n
 * A 5 ns step repeated a stop at slow_cold on the stage 2 release, where 1 ns ran through
@@ -22,5 +19,6 @@ vhs hdr_slow_src 0 dc 0
 .csparam level_tap0 = 1
 .csparam level_tap1 = 0
 
+.include $ROOT/benches/slow_phases.inc
 .include $ROOT/benches/threshold_search.inc
 .end

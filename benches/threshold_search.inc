@@ -1,7 +1,8 @@
 * Threshold search shared by thr_fast and thr_slow. The deck defines periodic phase sources
 * (az_src, strobe_src, hdr_fast_src, hdr_slow_src), one conversion a period, and the
-* csparams t_probe (one probe, its last decision read at its end), t_step and t_max (the
-* longest time step), level_tap0 and level_tap1 (the first window of taps 0 and 1, 0 to 3).
+* csparams t_probe (one probe, its last decision read at its end, none where it is 0), t_step
+* and t_max (the longest time step), level_tap0 and level_tap1 (the first window of taps 0 and
+* 1, 0 to 3).
 
 * rail and blocks
 vsup sup 0 dc 0.9
@@ -37,6 +38,11 @@ set num_threads=1
 * at every probe and, at slow_cold, left some probes with no operating point at all.
 * A probe whose transient stops, or whose operating point fails, is run once more on the bench's
 * retry step. A second stop ends the search, and no figure is printed.
+let failed = 0
+if t_probe <= 0
+  echo "no probe length, no figure"
+  let failed = 1
+end
 let found = vector(9)
 let windows = vector(4)
 let windows[0] = 0.002
@@ -46,7 +52,6 @@ let windows[3] = 0.128
 let tap = 0
 let offset = 0
 let trend = 0
-let failed = 0
 let probes_run = 0
 let t_end = 0
 let decision = -1
@@ -58,6 +63,9 @@ let direction = 0
 let first_tripped = 0
 let tripped = 0
 while tap <= 8
+  if failed = 1
+    break
+  end
   let i = 1
   while i <= 8
     if i <= tap
