@@ -4,10 +4,11 @@ comparator block at a 0.88 V rail, fast then slow mode
 .param mode=0
 .param overdrive=50m
 .param taz0={mode == 0 ? 40n : 300n}
-.param tcmp={mode == 0 ? 20n : 200n}
-.param taz={mode == 0 ? 20n : 600n}
-* slow mode holds compare half an oscillator period past the strobe
-.param thold={mode == 0 ? 0 : 100n}
+* Slow mode compares for the burst oscillator's high phase, 50 ns at its shortest (ff, 125 C),
+* and holds compare for the low phase past the strobe.
+.param tcmp={mode == 0 ? 20n : 50n}
+.param taz={mode == 0 ? 20n : 750n}
+.param thold={mode == 0 ? 0 : 160n}
 .param s1={taz0}
 .param s2={s1+tcmp+taz}
 .param s3={s2+tcmp+taz}
@@ -130,12 +131,12 @@ tran 1n 2400n
 meas tran ta when v(az)=0.44 fall=1
 meas tran tb when v(az)=0.44 fall=2
 meas tran tc when v(az)=0.44 fall=3
-meas tran ra when v(out)=0.44 rise=last from=300n to=500n
-meas tran rb when v(out)=$vsws fall=last from=1100n to=1300n
-meas tran rc when v(out)=0.44 rise=last from=1900n to=2100n
-meas tran tripa find v(trip) at=505n
-meas tran tripb find v(trip) at=1305n
-meas tran tripc find v(trip) at=2105n
+meas tran ra when v(out)=0.44 rise=last from=300n to=350n
+meas tran rb when v(out)=$vsws fall=last from=1100n to=1150n
+meas tran rc when v(out)=0.44 rise=last from=1900n to=1950n
+meas tran tripa find v(trip) at=355n
+meas tran tripb find v(trip) at=1155n
+meas tran tripc find v(trip) at=1955n
 meas tran tripinit find v(trip) at=224n
 meas tran triph find v(trip) at=290n
 meas tran outaz find v(out) at=299n

@@ -54,7 +54,7 @@ while kind <= 1
     let long_phase[2] = 660e-9
     let long_phase[3] = 100e-12
     let long_phase[4] = 100e-12
-    let long_phase[5] = 2.5 * t_compare
+    let long_phase[5] = t_compare + t_period
     let long_phase[6] = 3e-6
     alter @vaz[pulse] = long_phase
     let long_phase[0] = 0

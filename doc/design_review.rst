@@ -436,3 +436,9 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - Not yet mended. Fewer series nodes, or a capacitance to the rail on each, are the first
        candidates, to be checked again with the ripple case.
      - ``function_all`` at slow_cold, note on long PMOS chains that swing below VSS
+   * - T37
+     - At ff and 125 C off auto-zero switches leaked a slow compare held one oscillator
+       period, and twice as long moved code 0 by 23 mV.
+     - serious
+     - Strobe on the falling oscillator edge, after the high phase.
+     - ``settle_slow_long``, ``thr_slow_*`` at ff_hot

@@ -3,9 +3,9 @@
 // In fast mode one conversion takes one clk cycle: auto-zero while clk is high, compare while it
 // is low, strobe on the rising edge. In slow mode a rising clk edge starts a burst on the gated
 // burst oscillator when none is running: auto-zero for three oscillator periods and more, compare
-// for one, strobe, compare held until the next falling oscillator edge, then auto-zero and
-// everything off at the next rising one. Every finished conversion is counted once at a later clk
-// edge, and two equal decisions in a row move flag, which the tap follows.
+// for the oscillator's high phase, strobe on its falling edge, compare held until the next rising
+// edge, then auto-zero and everything off one period later. Every finished conversion is counted
+// once at a later clk edge, and two equal decisions in a row move flag, which the tap follows.
 
 `timescale 1ns / 1ps
 
@@ -28,7 +28,6 @@ module headsag_ctrl (
 
     localparam int WarmCycles = 4;
     localparam int CompareEdge = 4;
-    localparam int StrobeEdge = 5;
     localparam int DoneEdge = 6;
 
     // reset release
@@ -123,11 +122,11 @@ module headsag_ctrl (
         if (!burst) begin
             osc_count <= 3'd0;
             compare_on <= 1'b0;
-            strobe_on <= 1'b0;
+            compare_off <= 1'b0;
         end else begin
             osc_count <= osc_next;
             compare_on <= osc_next >= 3'(CompareEdge);
-            strobe_on <= osc_next >= 3'(StrobeEdge);
+            compare_off <= strobe_on;
         end
     end
 
@@ -136,10 +135,13 @@ module headsag_ctrl (
         else if (osc_next == 3'(DoneEdge)) burst_acknowledge <= burst_request;
     end
 
-    // compare held through the strobe, auto-zero from the falling edge after it
+    // Strobe on the falling edge after the compare starts, auto-zero from the rising edge after
+    // it. The off auto-zero switches leak the held decision away when hot (about 2 mV of top
+    // plate in a 212 ns period at ff and 125 C), and the high phase is the shortest hold that
+    // the oscillator gives.
     always_ff @(negedge osc or negedge burst) begin
-        if (!burst) compare_off <= 1'b0;
-        else if (strobe_on) compare_off <= 1'b1;
+        if (!burst) strobe_on <= 1'b0;
+        else if (compare_on) strobe_on <= 1'b1;
     end
 
     // phases

@@ -282,7 +282,7 @@ module headsag_ctrl_bench;
         length = strobe_rise - compare_rise;
         latched_valid = held && header && compare_settled &&
                         (seg_change < compare_rise || seg_change >= strobe_rise) &&
-                        length >= (compare_fast ? FastCompareMin : 0.95 * osc_period);
+                        length >= (compare_fast ? FastCompareMin : 0.95 * osc_high);
         if (latched_valid) begin
             latched = rail < falling_threshold(compare_tap) + offset;
             if (compare_fast) valid_fast++;
@@ -310,8 +310,9 @@ module headsag_ctrl_bench;
             burst_strobes++;
             burst_strobe = strobe_rise;
             check(az === 1'b0, "burst strobe inside compare");
-            check(strobe_rise - compare_rise >= 0.95 * osc_period,
-                  "compare for one oscillator period before the strobe");
+            check(strobe_rise - compare_rise >= 0.95 * osc_high &&
+                  strobe_rise - compare_rise <= 1.05 * osc_high,
+                  "compare for the oscillator's high phase before the strobe");
         end
     end
 
@@ -419,11 +420,13 @@ module headsag_ctrl_bench;
     task automatic oscillator(input int set);
         wait (osc_en === 1'b0);
         #1.0;
-        case (set % 4)
+        case (set % 5)
             0: begin osc_period = 200.0; osc_high = 100.0; osc_start = 30.0; end
             1: begin osc_period = 170.0; osc_high = 70.0; osc_start = 12.0; end
             2: begin osc_period = 500.0; osc_high = 280.0; osc_start = 55.0; end
-            default: begin osc_period = 230.0; osc_high = 120.0; osc_start = 41.0; end
+            3: begin osc_period = 230.0; osc_high = 120.0; osc_start = 41.0; end
+            // ff, 125 C, 0.9 V
+            default: begin osc_period = 212.0; osc_high = 51.0; osc_start = 76.0; end
         endcase
     endtask
 

@@ -9,6 +9,7 @@ The locked corners pair slow devices with slow passives and fast devices with fa
 | ff_hot_085_wcs | ff | 0.85 V | 125 C | wcs |
 | sf_typ | sf | 1.2 V | 27 C | typ |
 | fs_typ | fs | 1.2 V | 27 C | typ |
+| ff_hot | ff | 1.32 V | 125 C | bcs |
 
 The comparator, settle and POR benches apply rails of their own (0.88 V, the swept threshold rail and the POR ramps), so for them a crossing changes the devices and the temperature, not the rail. The oscillator bench runs at the corner rail and at 0.88 V. The array bench steps its rail through the code thresholds and then takes one conversion at the corner rail and one at 0.88 V.
 
@@ -102,3 +103,7 @@ User and system time of each `signoff sim` run in seconds, with two runs at a ti
 | Sum | 463 | 433 | 417 | 437 | 491 | 2241 |
 
 The five crossings took 37 CPU-minutes. The runs that failed ended early in part (the ff comparator runs, the fs POR run at its stop), so a passing rerun costs more. The POR deck with the 1 us step took 243 s at fs_typ.
+
+## Threshold benches at ff and 125 C
+
+The crossing ff_hot (ff, 125 C, bcs passives) holds both threshold benches with their eight samples and the slow settle bench, since the auto-zero switches leak most there. Before its mend the slow-mode decision held through a whole oscillator period moved the code-0 threshold by 23 mV when held twice as long, and the slow-mode code-0 threshold reached +19.6 mV at the mean + 3 sigma. The strobe now comes on the oscillator's falling edge, and every row of the crossing is met (note on the slow-mode decision held too long when hot).
