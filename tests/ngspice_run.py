@@ -20,3 +20,15 @@ def run_deck(deck, timeout=300):
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures, result.stdout + result.stderr
+
+
+def run_bench_with_stand_ins(tmp_path, name, cells, lines, read_node="trip"):
+    """Run benches/NAME.sp on the stand-in blocks of tests/cases/CELLS, after the .param lines
+    given, reading the decision from read_node."""
+    deck = tmp_path / f"{name}.sp"
+    bench = (ROOT / f"benches/{name}.sp").read_text()
+    bench = bench.replace("v(trip)[", f"v({read_node})[").replace("$ROOT", str(ROOT))
+    title, body = bench.split("\n", 1)
+    deck.write_text("\n".join([title, ".param vref=0.6", *lines,
+                               f".include {ROOT}/tests/cases/{cells}", body]))
+    return run_deck(deck)

@@ -1,25 +1,12 @@
-from pathlib import Path
-
 import pytest
 
-from ngspice_run import run_deck
-
-ROOT = Path(__file__).resolve().parents[1]
+from ngspice_run import run_bench_with_stand_ins
 
 
 def run_settle(tmp_path, a=0.0, m=0.0, up=0.0, down=0.0, read_node="trip"):
-    deck = tmp_path / "settle.sp"
-    bench = (ROOT / "benches/settle.sp").read_text()
-    bench = bench.replace("v(trip)[", f"v({read_node})[").replace("$ROOT", str(ROOT))
-    title, body = bench.split("\n", 1)
-    deck.write_text("\n".join([
-        title,
-        ".param vref=0.6",
-        f".param offset_a={a} offset_m={m} offset_up={up} offset_down={down}",
-        f".include {ROOT}/tests/cases/settle_cells.sp",
-        body,
-    ]))
-    return run_deck(deck)
+    return run_bench_with_stand_ins(
+        tmp_path, "settle", "settle_cells.sp",
+        [f".param offset_a={a} offset_m={m} offset_up={up} offset_down={down}"], read_node)
 
 
 def test_known_threshold_and_no_history(tmp_path):

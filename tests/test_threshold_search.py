@@ -7,20 +7,21 @@ from ngspice_run import run_deck
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip", level_tap0=2, level_tap1=1):
+def run_search(tmp_path, offset_a, offset_b, offset_c, read_node="trip", level_tap0=2, level_tap1=1,
+               t_probe="10n"):
     deck = tmp_path / "search.sp"
     search = (ROOT / "benches/threshold_search.inc").read_text()
     search = search.replace("v(trip)[", f"v({read_node})[").replace("$ROOT", str(ROOT))
     deck.write_text("\n".join([
         "threshold search with stand-in blocks",
         ".param vref=0.6",
-        f".param offset_a={offset_a} offset_b={offset_b} offset_c={offset_c}",
+        f".param offset_a={offset_a} offset_b={offset_b} offset_c={offset_c} offset_m=0",
         f".include {ROOT}/tests/cases/stand_in_cells.sp",
         "vaz az_src 0 pulse(1.4 0 20n 100p 100p 19.9n 40n)",
         "vst strobe_src 0 pulse(1.4 0 20n 100p 100p 19.9n 40n)",
         "vhf hdr_fast_src 0 dc 0",
         "vhs hdr_slow_src 0 dc 1.4",
-        ".csparam t_probe = 10n",
+        f".csparam t_probe = {t_probe}",
         ".csparam t_step = 1n",
         ".csparam t_max = 1n",
         ".csparam t_retry = 0.5n",
@@ -78,3 +79,9 @@ def test_walk_beyond_two_millivolts_bisects(tmp_path, sign):
     figures, _ = run_search(tmp_path, 0.0, sign * 0.006, 0.0, level_tap0=1, level_tap1=0)
     assert figures["err_c1_mv"][0] == pytest.approx(sign * 6, abs=0.3)
     assert figures["err_c7_mv"][0] == pytest.approx(sign * 42, abs=0.3)
+
+
+def test_no_probe_length_gives_no_figure(tmp_path):
+    figures, log = run_search(tmp_path, 0.0033, 0, 0, t_probe="0")
+    assert not any(name.startswith("err_c") for name in figures)
+    assert "no probe length" in log

@@ -24,9 +24,18 @@ b8 b8 vss v = v(s8) > v(vdd) / 2 ? 1 : 0
 .ends
 
 * top is the rail minus the tap's threshold, which is off by {offset_a} + {offset_b} tap + {offset_c} tap^2
+* and moves with the time of the read by {offset_m} V/s
 .subckt attenuator top bot_fix bot_base b1 b2 b3 b4 b5 b6 b7 b8 vss
 btap tap vss v = v(b1) + v(b2) + v(b3) + v(b4) + v(b5) + v(b6) + v(b7) + v(b8)
 btop top vss v = v(bot_fix) - 0.9 - 0.02 * v(tap) - {offset_a} - {offset_b} * v(tap) - {offset_c} * v(tap) * v(tap)
++ - {offset_m} * time
+.ends
+
+* oscillator of period {osc_period} and high phase {osc_high} while osc_en is high, first rise
+* 50 ns after the start
+.subckt burst_osc osc_en osc vdd vss
+vring ring vss pulse(0 1 50n 1p 1p {osc_high} {osc_period})
+bosc osc vss v = v(osc_en) > v(vdd) / 2 ? v(vdd) * v(ring) : 0
 .ends
 
 .subckt comparator top out az az_late released_n pbias hdr_fast_n hdr_slow_n vdd vss
