@@ -5,7 +5,7 @@
 * vectors t_compare, t_period and t_probe (the strobe plus 6 ns), all 0 where no period was
 * found.
 
-vosc osc_src 0 dc 0
+vosc osc_src 0 pwl(0 0 1 0)
 xbosc osc_en osc_src vdd 0 sg13g2_buf_1
 xosc osc_en osc vdd 0 burst_osc
 xlosc osc_load osc vdd 0 sg13g2_inv_1
@@ -13,9 +13,18 @@ xlosc osc_load osc vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
+* The enable rises at 10 ns. A ring enabled from the operating point sits at its balance point
+* and starts at a time of the solver's choosing, beyond 1.5 us at slow_hot in some samples.
 alter vsup dc = 0.9
-alter vosc dc = 1.4
-tran 1n 1.5u 0 1n
+let enable = vector(6)
+let enable[0] = 0
+let enable[1] = 0
+let enable[2] = 10e-9
+let enable[3] = 0
+let enable[4] = 10.1e-9
+let enable[5] = 1.4
+alter @vosc[pwl] = enable
+tran 1n 2u 0 1n
 let half = 0.45
 let t_rise2 = -1
 let t_fall2 = -1
@@ -52,7 +61,8 @@ if t_rise2 > 0 and t_fall2 > t_rise2 and t_rise3 > t_fall2
 else
   echo "no oscillator period found"
 end
-alter vosc dc = 0
+let enable[5] = 0
+alter @vosc[pwl] = enable
 set compare_s = "$&compare"
 set period_s = "$&period"
 setplot const
