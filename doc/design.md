@@ -27,7 +27,7 @@ Headsag compares a capacitively attenuated copy of its own rail with the 0.6 V r
 
 **Slow-mode bursts use a toggle handshake.** A rising `clk` edge in slow mode toggles a request only when no burst is running. The oscillator runs while request and acknowledge differ, and the burst sequencer, clocked by the oscillator, compares from its fourth rising edge, strobes on the falling edge after it, returns to auto-zero on its fifth rising edge and toggles the acknowledge on its sixth. This stops the oscillator synchronously on one of its own rising edges. A burst always runs to its end, even across a change to fast mode, and its decision is counted once, at the first clock edge after it has finished.
 
-**A slow-mode compare lasts the oscillator's high phase.** With fast devices at 125 C the open auto-zero switches leak the held decision away, stage 1's most of all, whose gate sits only about 0.1 V below its channel. Over a whole oscillator period of 212 ns the top plate fell by about 2 mV, and holding the compare twice as long moved the code-0 threshold by 23 mV. The comparator resolves in about 11 ns in slow mode, so the strobe now comes on the falling edge after the compare starts, 42 to 54 ns later at ff and 125 C and 156 ns at slow_cold (note on the slow-mode decision held too long when hot).
+**A slow-mode compare lasts the oscillator's high phase.** With fast devices at 125 C the off auto-zero switches leak a held decision away, stage 1's most of all, whose gate sits only about 0.1 V below its channel. The comparator resolves in about 11 ns in slow mode, so the strobe comes on the falling edge after the compare starts, 42 to 54 ns later at ff and 125 C and about 156 ns at slow_cold on a 0.9 V rail (note on the slow-mode decision held too long when hot).
 
 **Warm-up after every enable of the fast header.** Auto-zero is held for four clock cycles after `por_n` rises in fast mode and after each change from slow to fast, and the decisions of those cycles are not counted.
 
