@@ -72,10 +72,8 @@ xlap az_late close_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 * The bias charges t2 as it charges a stage's output, so the wait tracks stage 1's settling.
 xt2n t2 sw1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt2s t2s pbias vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* Small fixed share in slow mode, where the bias runs at a third of its fast current. It drains
-* into t2, which xt2n holds in auto-zero, since its long gate kicked the floating t2s to -6.6 V
-* and +1.7 V at the edges of a burst in simulation.
-xt2q t2 hdr_slow_n vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* small fixed share in slow mode, where the bias runs at a third of its fast current
+xt2q t2s hdr_slow_n vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xt2p t2 sw1 t2s vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2n sw2 t2 vss vss sg13_lv_nmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2p sw2 t2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
