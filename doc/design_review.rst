@@ -442,3 +442,11 @@ it was fixed, and T10 on are failures met while those were mended. Rows that a r
      - serious
      - Strobe on the falling oscillator edge, after the high phase.
      - ``settle_slow_long``, ``thr_slow_*`` at ff_hot
+   * - T38
+     - At ff and 125 C in slow mode stage 2 is released while stage 1 still moves and the bottom
+       plates float, so a release 1.5 ns later moved code 0's mean + 3 sigma from +12.6 to
+       +19.8 mV.
+     - serious
+     - Not yet mended.
+     - ``thr_slow_*`` and ``settle_slow_*`` at ff_hot, note on the slow-mode decision held too
+       long when hot

@@ -106,4 +106,4 @@ The five crossings took 37 CPU-minutes. The runs that failed ended early in part
 
 ## Threshold benches at ff and 125 C
 
-The crossing ff_hot (ff, 125 C, bcs passives) holds both threshold benches with their eight samples and the slow settle bench, since the auto-zero switches leak most there. Before its mend the slow-mode decision held through a whole oscillator period moved the code-0 threshold by 23 mV when held twice as long, and the slow-mode code-0 threshold reached +19.6 mV at the mean + 3 sigma. The strobe now comes on the oscillator's falling edge, and every row of the crossing is met (note on the slow-mode decision held too long when hot).
+The crossing ff_hot (ff, 125 C, bcs passives) holds both threshold benches with their eight samples and the slow settle bench, since the auto-zero switches leak most there. Before its mend the slow-mode decision held through a whole oscillator period moved the code-0 threshold by 23 mV when held twice as long, and the slow-mode code-0 threshold reached +19.6 mV at the mean + 3 sigma. The strobe now comes on the oscillator's falling edge, and every row at ff_hot is met in the clean-clone CI run of 380da60 (slow code 0 at +12.6 mV, fast code 0 at +10.3 mV, mean + 3 sigma). The slow-mode figure still depends on the timing of stage 2's release at this corner (note on the slow-mode decision held too long when hot).

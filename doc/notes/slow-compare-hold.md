@@ -53,4 +53,4 @@ The slow threshold and settle benches hold the burst oscillator and run it once 
 
 The oscillator's enable in these benches first rose with the operating point, and a ring enabled there sits at its balance point and starts when the solver lets it. In the clean-clone CI run of 1989045 five of eight samples at slow_hot found no third rising edge within 1.5 us, so `thr_slow` gave no figure there. The enable now rises at 10 ns and the timing run lasts 2 us, and all eight samples at slow_hot gave -1.25 to +3.25 mV at code 0 (`build/sim/m2_thr_slow_sh`).
 
-With the slow-mode share of the stage 2 release delay drained into `t2` (note on the release delay node kicked at the edges of a burst), the clean-clone CI run of 4657bc6 gave at ff_hot a slow code-0 mean + 3 sigma of +19.8 mV in place of +12.6 mV, with the same samples, and `settle_slow` +9.03 mV and -0.97 mV in place of +6.22 mV and -0.59 mV. That change only moves stage 2's release in slow mode by about 1.5 ns, so the slow-mode decision at this corner still depends on that timing. A probe at 0.909 V without mismatch (`build/probe/t2`, plain ngspice, schematic) shows why. Stage 1 is released at 661 ns and stage 2 at about 665 ns, while stage 1's output still swings between 102 and 141 mV. In the same span the VREF gates have opened and the bottom plates float until the plates are driven at 667 ns. Segments 1 and 8 fall by about 1.5 mV/ns in that gap and the top plate follows by about 0.3 mV/ns, so stage 2 stores a moving output. Delaying stage 2 in slow mode made it worse, since the plates float longer (about 14 and 38 fF switched onto `t2` in slow mode, in probes only). Not mended. The slow-mode rows at ff_hot are met in that CI run, with 0.2 mV to spare at code 0.
+With the slow-mode share of the stage 2 release delay drained into `t2` (note on the release delay node kicked at the edges of a burst), the clean-clone CI run of 4657bc6 gave at ff_hot a slow code-0 mean + 3 sigma of +19.8 mV in place of +12.6 mV, with the same samples, and `settle_slow` +9.03 mV and -0.97 mV in place of +6.22 mV and -0.59 mV. That change only moves stage 2's release in slow mode by about 1.5 ns, so the slow-mode decision at this corner still depends on that timing. A probe at 0.909 V without mismatch (`build/probe/t2`, plain ngspice, schematic) shows why. Stage 1 is released at 661 ns and stage 2 at about 665 ns, while stage 1's output still swings between 102 and 141 mV. In the same span the VREF gates have opened and the bottom plates float until the plates are driven at 667 ns. Segments 1 and 8 fall by about 1.5 mV/ns in that gap and the top plate follows by about 0.3 mV/ns, so stage 2 stores a moving output. Delaying stage 2 in slow mode made it worse, since the plates float longer (about 14 and 38 fF switched onto `t2` in slow mode, in probes only). Not mended. The reroute was taken back, and the clean-clone CI run of 380da60 gives the slow code-0 mean + 3 sigma at ff_hot as +12.6 mV again, with every row at ff_hot met. The floating plates and the timing of stage 2's release in slow mode at hot fast corners stay open as a fault of their own.
