@@ -35,11 +35,11 @@ meas tran t_rise3 when v(osc)=half rise=3
 let compare = 0
 let period = 0
 if t_rise2 > 0 and t_fall2 > t_rise2 and t_rise3 > t_fall2
-  let osc_period_ns = (t_rise3 - t_rise2) * 1e9
-  let osc_high_ns = (t_fall2 - t_rise2) * 1e9
-  echo "oscillator at 0.90 V: period $&osc_period_ns ns, high $&osc_high_ns ns"
   let compare = t_fall2 - t_rise2
   let period = t_rise3 - t_rise2
+  let osc_period_ns = period * 1e9
+  let osc_high_ns = compare * 1e9
+  echo "oscillator at 0.90 V: period $&osc_period_ns ns, high $&osc_high_ns ns"
   let az_phase = vector(7)
   let az_phase[0] = 1.4
   let az_phase[1] = 0
